@@ -22,29 +22,36 @@ module clire_ctrl (
   output logic [3:0]  trim
 );
 
-  localparam logic [4:0] SecondWrite = 5'd8;
-  localparam logic [4:0] LastStep = 5'd17;
+  localparam logic [4:0] OnesWrite = 5'd1;
+  localparam logic [4:0] LastStep = 5'd18;
 
   logic [4:0] step;
   logic [3:0] result;
   logic [3:0] probe;
-  logic [3:0] first_code;
+  logic [4:0] zero_votes;
 
   // search schedule
-  // step 0 writes row 0 with zeros and step 8 with ones. Odd steps up to 15
-  // launch a calibration read, odd steps from 3 on decide the read launched
-  // two steps earlier, and the even steps between carry no read.
-  logic cal_write, cal_read, decide, skip;
+  // Step 0 writes row 0 with zeros and step 1 writes row 1 with ones, each
+  // with its replicas at the same level. From step 2 every bit takes four
+  // steps: launch a read of row 0, wait, count its votes and launch a read
+  // of row 1, wait. The first step of the next bit decides on the votes of
+  // both reads together, so the code is rounded once, by the half-step
+  // capacitor, and never again by a mean.
+  logic [1:0] phase;
+  logic cal_write, cal_read, count, decide, skip, busy;
 
+  assign busy = !ready && !skip;
+  assign phase = 2'(step - 5'd2);
   assign skip = !ready && step == 5'd0 && trim_force;
-  assign cal_write = !ready && !skip && (step == 5'd0 || step == SecondWrite);
-  assign cal_read = !ready && step[0] && step != LastStep;
-  assign decide = !ready && step[0] && step != 5'd1;
+  assign cal_write = busy && step < 5'd2;
+  assign cal_read = busy && step >= 5'd2 && step < LastStep && !phase[0];
+  assign count = busy && step >= 5'd2 && phase == 2'd2;
+  assign decide = busy && step > 5'd2 && phase == 2'd0;
 
   // sense majority
-  // Multicycle path: sense is decided at the end of the cycle after the read
+  // Multicycle path: sense is taken at the end of the cycle after the read
   // that fired the amplifiers, two cycles after the read's rising edge. The
-  // paths from sense into result, first_code and trim must be constrained as
+  // paths from sense into zero_votes, result and trim must be constrained as
   // two-cycle setup paths, because the latched outputs arrive about 16 ns
   // into the read cycle at the slow corner.
   logic [4:0] ones;
@@ -56,37 +63,28 @@ module clire_ctrl (
       ones = ones + 5'(sense[i]);
   end
 
-  assign too_high = ones > 5'd8;
+  // 32 amplifiers vote, a tie keeps the bit
+  assign too_high = 6'(zero_votes) + 6'(ones) > 6'd16;
 
   // successive approximation
-  logic [3:0] decided, mean, result_next, probe_next, first_next;
-  logic last_bit, done;
+  logic [3:0] decided, result_next, probe_next;
+  logic done;
 
-  assign last_bit = probe[0];
   assign decided = too_high ? result : (result | probe);
-  assign mean = 4'((5'(first_code) + 5'(decided) + 5'd1) >> 1);
 
   always_comb begin
     result_next = result;
     probe_next = probe;
-    first_next = first_code;
     done = 1'b0;
 
     if (skip) begin
       result_next = 4'd8;
       probe_next = 4'd0;
       done = 1'b1;
-    end else if (decide && !last_bit) begin
+    end else if (decide) begin
       result_next = decided;
       probe_next = probe >> 1;
-    end else if (decide && step != LastStep) begin
-      first_next = decided;
-      result_next = 4'd0;
-      probe_next = 4'b1000;
-    end else if (decide) begin
-      result_next = mean;
-      probe_next = 4'd0;
-      done = 1'b1;
+      done = probe[0];
     end
   end
 
@@ -97,15 +95,16 @@ module clire_ctrl (
       step <= '0;
       result <= '0;
       probe <= 4'b1000;
-      first_code <= '0;
+      zero_votes <= '0;
     end else begin
       if (done)
         ready <= 1'b1;
       if (!ready)
         step <= step + 5'd1;
+      if (count)
+        zero_votes <= ones;
       result <= result_next;
       probe <= probe_next;
-      first_code <= first_next;
     end
   end
 
@@ -144,16 +143,16 @@ module clire_ctrl (
       cal <= cal_read;
 
       if (access)
-        row <= ready ? addr : 4'd0;
+        row <= ready ? addr : {3'd0, step == OnesWrite || (cal_read && phase == 2'd2)};
 
       if (load && ready) begin
         data <= din;
         rep0 <= 1'b0;
         rep1 <= 1'b1;
       end else if (load) begin
-        data <= {16{step == SecondWrite}};
-        rep0 <= step == SecondWrite;
-        rep1 <= step == SecondWrite;
+        data <= {16{step == OnesWrite}};
+        rep0 <= step == OnesWrite;
+        rep1 <= step == OnesWrite;
       end
     end
   end

@@ -50,7 +50,7 @@ The macro is a first cut. Every analog block is a transistor-level schematic wit
 | TC0 to TC3 | output | 4 | trim code in use |
 | VDD, VSS | supply | | 1.62 to 1.98 V |
 
-Row 0 is overwritten by the start-up search. A read issued in one cycle is sensed in the low phase of that cycle. The search writes row 0 with all zeros, runs four calibration reads, writes all ones, runs four more and sets the rounded mean of the two codes. Each calibration read has two cycles to be decided, so the search takes 18 cycles from the reset release.
+Rows 0 and 1 are overwritten by the start-up search. A read issued in one cycle is sensed in the low phase of that cycle. The search writes row 0 with all zeros and row 1 with all ones, each with its replicas at the same level, and then decides each of the four code bits on a read of row 0 and a read of row 1 together, by the majority of the 32 amplifier outputs. The half-step capacitor in every calibration read makes the search round to the nearest code, and no mean of two codes rounds it a second time. Each calibration read has two cycles to be decided, so one bit takes four cycles and the search ends 19 cycles after the reset release.
 
 In ngspice the control logic runs in Icarus through d_cosim. The Icarus interface of d_cosim carries each port in one 32-bit word, so the 45 inputs and 34 outputs are split over two input and two output vectors, each in declaration order. Every pin passes one real inverter on each side of its bridge, and every bridge has an explicit delay and edge.
 
