@@ -17,9 +17,20 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschemrc
 	@test -s $@ || (cat $(BUILD)/xschem/$*.log; exit 1)
 
 # the array netlist is typed by its script and committed beside it
-array: spice/clire_array.spice
+array: spice/clire_array.spice $(BUILD)/spice/clire_array_slice.spice $(BUILD)/spice/clire_slice.spice
 spice/clire_array.spice: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py $@
+
+# the sampled reference bench runs a slice: rows 0 and 1 for the search and
+# row 5 for the read, the other rows standing in by their idle devices
+SLICE_ROWS := 0,1,5
+$(BUILD)/spice/clire_array_slice.spice: scripts/gen_array.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/gen_array.py --rows $(SLICE_ROWS) $@
+$(BUILD)/spice/clire_slice.spice: spice/clire.spice
+	@mkdir -p $(@D)
+	sed -e 's/^\.subckt clire /.subckt clire_slice /' -e "s/ clire_array$$/ clire_array_slice/" -e "s/^\.ends clire$$/.ends clire_slice/" $< > $@
+	@grep -q clire_array_slice $@
 
 -include mk/*.mk
 

@@ -129,11 +129,10 @@ def read_access():
 
 
 def reference():
-    cycles = startup(force=True, wait=2)
-    cycles += [Cycle("write", ROW, WORD, force=True), Cycle("read", ROW, force=True, tag="untrimmed")]
-    # reset is asynchronous and its inputs lead the edge, so a read needs one idle cycle before it
-    cycles += [Cycle(force=True)] + startup()
-    cycles += [Cycle("read", ROW, tag="trimmed"), Cycle()]
+    """The search, a word written, then one read at the searched code and one forced to the reset code."""
+    cycles = startup()
+    cycles += [Cycle("write", ROW, WORD), Cycle("read", ROW, tag="trimmed")]
+    cycles += [Cycle("read", ROW, force=True, code=8, tag="untrimmed"), Cycle()]
     return Schedule(cycles)
 
 

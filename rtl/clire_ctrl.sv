@@ -68,7 +68,9 @@ module clire_ctrl (
 
   // successive approximation
   logic [3:0] decided, result_next, probe_next;
-  logic done;
+  logic done, last_probe;
+
+  assign last_probe = probe == 4'b0001;
 
   assign decided = too_high ? result : (result | probe);
 
@@ -84,7 +86,7 @@ module clire_ctrl (
     end else if (decide) begin
       result_next = decided;
       probe_next = probe >> 1;
-      done = probe[0];
+      done = last_probe;
     end
   end
 
