@@ -4,6 +4,7 @@ from . import waves
 
 SHARE_CLOSING = 0.9
 FREEZE = 0.1
+LATCH = 0.1
 
 
 def events(record, schedule, cycle, row, vdd):
@@ -21,8 +22,10 @@ def events(record, schedule, cycle, row, vdd):
                                     after=found["rwl_rise"], before=edge)
     # the amplifier inputs freeze as the isolation switches start to open, before SAE rises
     found["freeze"] = waves.crossing(time, waves.signal(record, "xdut.iso"), FREEZE * vdd, "rise", after=found["share"], before=edge)
+    # the inputs are sampled as SAE starts to rise, isolated and kicked but not yet driven by the latch
+    found["latch"] = waves.crossing(time, waves.signal(record, "xdut.sae"), LATCH * vdd, "rise", after=found["freeze"], before=edge)
     found["sae"] = waves.crossing(time, waves.signal(record, "xdut.sae"), vdd / 2, "rise", after=found["share"], before=edge)
-    if not found["rwl_fall"] < found["share"] < found["freeze"] < found["sae"]:
+    if not found["rwl_fall"] < found["share"] < found["freeze"] < found["latch"] < found["sae"]:
         raise waves.WaveError(f"read in cycle {cycle}: RWL fall, share, isolation and SAE are out of order")
     return found
 
@@ -31,20 +34,47 @@ def level(record, name, when):
     return waves.value_at(waves.signal(record, "time"), waves.signal(record, name), when)
 
 
+def midpoint(record, times):
+    """Mean of the two halves after RWL fell and before the share closed."""
+    return (level(record, "xdut.ref_a", times["share"]) + level(record, "xdut.ref_b", times["share"])) / 2
+
+
+def sampled_reference(record, times, bit):
+    """The bitline level at which amplifier bit would see no input.
+
+    That is its bitline as the cells left it (RWL fallen, share not yet closed) plus its REF input
+    over its RBL input at latch enable. Lag, share error and the isolation switches' turn-off kicks
+    are all in it, and a kick common to both inputs cancels.
+    """
+    when = times["latch"]
+    inputs = level(record, f"xdut.xsense{bit}.gn", when) - level(record, f"xdut.xsense{bit}.gp", when)
+    return level(record, f"xdut.rbl{bit}", times["share"]) + inputs
+
+
 def reference_error_mv(record, times):
-    """REF where the amplifier inputs freeze minus the midpoint of the two halves after RWL fell and before the share closed."""
-    midpoint = (level(record, "xdut.ref_a", times["share"]) + level(record, "xdut.ref_b", times["share"])) / 2
-    reference = (level(record, "xdut.ref_a", times["freeze"]) + level(record, "xdut.ref_b", times["freeze"])) / 2
-    return (reference - midpoint) * 1e3
+    """Mean over the 16 amplifiers of the reference that each samples, minus the midpoint."""
+    sampled = [sampled_reference(record, times, bit) for bit in range(16)]
+    return (sum(sampled) / len(sampled) - midpoint(record, times)) * 1e3
+
+
+def reference_spread_mv(record, times):
+    """Largest minus smallest sampled reference over the 16 amplifiers."""
+    sampled = [sampled_reference(record, times, bit) for bit in range(16)]
+    return (max(sampled) - min(sampled)) * 1e3
+
+
+def halves_apart_mv(record, times):
+    """REF_A minus REF_B as the isolation switches begin to open."""
+    return (level(record, "xdut.ref_a", times["freeze"]) - level(record, "xdut.ref_b", times["freeze"])) * 1e3
 
 
 def margin_mv(record, times, word):
-    """Worst difference between each RBL and its REF half where the inputs freeze, positive on the side of the stored bit."""
+    """Worst input difference of the 16 amplifiers at latch enable, positive on the side of the stored bit."""
     worst = None
     for bit in range(16):
-        reference = level(record, "xdut.ref_a" if bit < 8 else "xdut.ref_b", times["freeze"])
-        bitline = level(record, f"xdut.rbl{bit}", times["freeze"])
-        margin = reference - bitline if word >> bit & 1 else bitline - reference
+        when = times["latch"]
+        inputs = level(record, f"xdut.xsense{bit}.gn", when) - level(record, f"xdut.xsense{bit}.gp", when)
+        margin = inputs if word >> bit & 1 else -inputs
         worst = margin if worst is None else min(worst, margin)
     return worst * 1e3
 

@@ -14,6 +14,8 @@ def figures(record, schedule, vdd):
         error = reads.reference_error_mv(record, times)
         found[f"{tag}_error_mv"] = abs(error)
         found[f"{tag}_signed_mv"] = error
+        found[f"{tag}_spread_mv"] = reads.reference_spread_mv(record, times)
+        found[f"{tag}_halves_apart_mv"] = reads.halves_apart_mv(record, times)
         found[f"{tag}_bits_correct"] = reads.bits_correct(reads.word(record, times, vdd), word)
     return found
 

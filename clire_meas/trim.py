@@ -16,7 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["spice/clire.spice", "spice/clire_decoder.spice", "spice/clire_array.spice", "spice/clire_logic.spice"]
 CODE_PINS = [f"tc{bit}" for bit in range(4)]
 SIGNALS = (["ready", "xdut.rwl5", "xdut.share_n", "xdut.iso", "xdut.sae", "xdut.ref_a", "xdut.ref_b"] + CODE_PINS
-           + [f"xdut.rbl{bit}" for bit in range(16)] + [f"dout{bit}" for bit in range(16)])
+           + [f"xdut.rbl{bit}" for bit in range(16)] + [f"dout{bit}" for bit in range(16)]
+           + [f"xdut.xsense{bit}.{side}" for bit in range(16) for side in ("gp", "gn")])
 FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open", re.I | re.M)
 
 

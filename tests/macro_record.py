@@ -11,8 +11,11 @@ def ramp(time, at, low, high, rising=True, slope=0.05e-9):
     return low + (high - low) * (fraction if rising else 1 - fraction)
 
 
-def build(schedule, levels, codes=None):
-    """levels(cycle) gives (ref_a before share, ref_b before share, ref after share, {bit: rbl}, dout word) for each read."""
+def build(schedule, levels, codes=None, kicks=(0.06, 0.06)):
+    """levels(cycle) gives (ref_a before share, ref_b before share, ref after share, {bit: rbl}, dout word) for each read.
+
+    Each amplifier's inputs follow their lines until the isolation opens, then jump by kicks (RBL side, REF side).
+    """
     time = np.arange(0, schedule.end + 1e-9, STEP)
     record = {"time": time}
     names = [f"xdut.rwl{row}" for row in range(16)] + ["xdut.share_n", "xdut.iso", "xdut.sae", "ready"]
@@ -50,6 +53,14 @@ def build(schedule, levels, codes=None):
             record[f"xdut.rbl{bit}"] = np.where(inside, ramp(time, on, VDD, level, slope=1e-9), record[f"xdut.rbl{bit}"])
         for bit in range(16):
             record[f"dout{bit}"][time >= sae + 0.5e-9] = VDD * (word >> bit & 1)
+        isolated = ramp(time, iso + 0.05e-9, 0, 1, slope=0.02e-9)
+        for bit in range(16):
+            half = record["xdut.ref_a" if bit < 8 else "xdut.ref_b"]
+            for name, line, kick in (("gp", record[f"xdut.rbl{bit}"], kicks[0]), ("gn", half, kicks[1])):
+                held = np.interp(iso + 0.05e-9, time, line)
+                wave = line * (1 - isolated) + (held + kick) * isolated
+                record.setdefault(f"xdut.xsense{bit}.{name}", np.full(time.size, VDD))
+                record[f"xdut.xsense{bit}.{name}"] = np.where(inside, wave, record[f"xdut.xsense{bit}.{name}"])
     return record
 
 

@@ -69,3 +69,28 @@ def test_events_out_of_order_fail():
     record["xdut.sae"] = record["xdut.iso"] * 0
     with pytest.raises(waves.WaveError):
         reference.figures(record, schedule, VDD)
+
+
+def test_unequal_kicks_move_the_sampled_reference_both_ways():
+    schedule = stimulus.reference()
+    for rbl_kick, ref_kick, expected in ((0.06, 0.08, 20), (0.08, 0.06, -20)):
+        record = macro_record.build(schedule, levels_for(stimulus.WORD, shared=1.49), kicks=(rbl_kick, ref_kick))
+        found = reference.figures(record, schedule, VDD)
+        assert found["trimmed_signed_mv"] == pytest.approx(expected, abs=0.5)
+
+
+def test_halves_apart_at_isolation_signed():
+    schedule = stimulus.reference()
+    record = macro_record.build(schedule, levels_for(stimulus.WORD))
+    record["xdut.ref_a"] = record["xdut.ref_a"] + 0.004
+    assert reference.figures(record, schedule, VDD)["trimmed_halves_apart_mv"] == pytest.approx(4, abs=0.2)
+    record["xdut.ref_b"] = record["xdut.ref_b"] + 0.010
+    assert reference.figures(record, schedule, VDD)["trimmed_halves_apart_mv"] == pytest.approx(-6, abs=0.2)
+
+
+def test_missing_amplifier_input_fails():
+    schedule = stimulus.reference()
+    record = macro_record.build(schedule, levels_for(stimulus.WORD))
+    del record["xdut.xsense9.gn"]
+    with pytest.raises(waves.WaveError):
+        reference.figures(record, schedule, VDD)
