@@ -63,9 +63,12 @@ def netlist():
     for k in range(TIMING_CELLS):
         lines.append(cell(f"xtiming_{k}", "TWWL", "TWBL", "TWL", "TBL"))
 
+    # rows are drawn in mirrored pairs that share a write contact, so with an odd count
+    # the idle cell beside the last timing cell sits on TWBL
     lines += ["", "* idle cells that give TBL the drain load of a data bitline"]
     for k in range(ROWS - TIMING_CELLS):
-        lines.append(cell(f"xtimingload_{k}", "VSS", "VSS", "VSS", "TBL"))
+        write = "TWBL" if k == 0 and TIMING_CELLS % 2 else "VSS"
+        lines.append(cell(f"xtimingload_{k}", "VSS", write, "VSS", "TBL"))
 
     lines += ["", "* edge columns"]
     for side in ("left", "right"):

@@ -2,7 +2,7 @@
 
 CLIRE is a 16-word by 16-bit gain-cell eDRAM macro for SKY130 (sky130A, 1.8 V devices), built for the lookup and counter tables of a network switch chip. Each bit is a three-transistor NMOS gain cell with separate write and read wordlines and bitlines. A read compares every read bitline with a reference made by charge sharing two replica read bitlines of the same row, one holding 0 and one holding 1, so the reference follows the leakage and the storage node of the cells that it judges. A 4-bit capacitor trim removes the residual error of the reference, and the control logic searches for its code against the replicas after reset. The retention target is 10 us at the fast corner and 85 C.
 
-The macro is a first cut. Every analog block is a transistor-level schematic with estimated wire loads, the array is not drawn yet, and the control logic runs in Icarus inside ngspice.
+The macro is a first cut. Every analog block is a transistor-level schematic with estimated wire loads in the macro benches, and the control logic runs in Icarus inside ngspice. The array is drawn in Magic and signed off on its own from its extracted netlist, but the macro benches still simulate its schematic.
 
 ## Block diagram
 
@@ -56,7 +56,7 @@ In ngspice the control logic runs in Icarus through d_cosim. The Icarus interfac
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads, since no block is drawn or extracted yet. Each comes from a `signoff sim` run of one bench on `signoff/clire.toml` at the corner given, with the kit's fixed mismatch seeds where samples are named. `signoff run signoff/clire.toml` in `.ci/run` runs the same benches at the same corners and seeds.
+Every figure in this section is from the schematic with estimated wire loads, since the extracted array is not used in the macro benches yet. Each comes from a `signoff sim` run of one bench on `signoff/clire.toml` at the corner given, with the kit's fixed mismatch seeds where samples are named. `signoff run signoff/clire.toml` in `.ci/run` runs the same benches at the same corners and seeds.
 
 | row | limit | figure | corner | run | met |
 |---|---|---|---|---|---|
@@ -90,6 +90,26 @@ Other figures of the same runs, against the plan's budgets: storage node 5.6 fF 
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending` with their figures.
 
+## Array layout
+
+`layout/clire_array.tcl` draws the array, its precharge row, the replicas and the timing column in Magic under the ordinary logic rules, flat in one cell, and writes `build/layout/clire_array.gds`. Every column holds the same gain cell, and each row is mirrored from the one below it, so two rows share the bitline contacts at one edge and the ground rail with its substrate taps at the other. Wordlines run on metal 1 and bitlines on metal 2. From the left the columns are a dummy, data 0 to 7, the six replica columns alternating R0 and R1, data 8 to 15, the timing column and a dummy. Metal 3 straps of one length join the R0 and the R1 read bitlines above the precharge row, and their write bitlines below the array. The dummy columns carry the ground and supply tracks that join the rails. The timing cells reach TWWL and TWL through metal 2 tracks of their own, and the gates of the idle cells below them are tied to the ground rail.
+
+The number of timing cells is `timing_cells` at the top of the script and must equal TIMING_CELLS in `scripts/gen_array.py`, which a test compares. Rows share their write contact in pairs, so an odd count puts the idle cell beside the last timing cell on TWBL, in the schematic as in the layout.
+
+| figure | value | source |
+|---|---|---|
+| cell | 2.40 x 2.655 um, 6.37 um² | script pitches |
+| cell field, 25 columns of 16 cells | 60.0 x 42.5 um, 2549 um² | script pitches |
+| array with precharge row, straps and ports | 60.0 x 49.1 um, 2945.8 um² | clire_array.area_um2 |
+| area for each data bit | 11.5 um² | 2945.8 um² over 256 bits |
+| extracted wiring | 859.5 fF | clire_array.wiring_fF |
+
+`signoff/clire_array.toml` signs the array off on its own: zero errors in the KLayout deck and in Magic's full rules, an LVS match of 1223 devices and 75 ports, and the retention row on the extracted netlist. The array bench (`benches/array.sp`, measured by `clire_meas/array.py`) writes 0xA53C in row 5 and its inverse in row 4, then holds every write bitline at the level opposite to row 5's bit, R0WBL at vdd and R1WBL at 0 for 10 us. It precharges, raises RWL5 for 0.56 ns (the develop of the read access bench at ff_hot), and takes each data read bitline against the mean of R0BL and R1BL when RWL5 has fallen to a tenth of vdd. Every pin is driven through 1 kohm, each data read bitline and TBL carry 3 fF for a sense amplifier input, and each replica half carries 9 fF, one input for each of its columns. gmin is 1e-15 S.
+
+| row | limit | figure | corner | run | met |
+|---|---|---|---|---|---|
+| array_retention_margin | at least 50 mV | 221.6 mV (1.62 V), 497.1 mV (1.98 V) | ff_hot | `signoff run signoff/clire_array.toml`, extracted layout | yes |
+
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command, which reads `signoff/clire.toml` and its locked limits `signoff/clire.limits.toml`, runs every bench at the corners of its rows, and judges the figures. Its last line is the verdict. Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
@@ -98,14 +118,14 @@ The locked limits are copied from the specification's lock with `rsync -rl --exc
 
 ## Set-up and use
 
-The PDK (sky130A under `$PDK_ROOT`), ngspice with d_cosim and Icarus, xschem and `signoff` must be on the machine. Two commands serve a fresh machine. The first builds everything and runs the main job, the pattern bench at the typical corner. The second runs the tests.
+The PDK (sky130A under `$PDK_ROOT`), ngspice with d_cosim and Icarus, xschem, Magic and `signoff` must be on the machine. Two commands serve a fresh machine. The first builds everything and runs the main job, the pattern bench at the typical corner. The second runs the tests.
 
 ```
 python3 -m pip install -r requirements.txt && make && signoff sim signoff/clire.toml pattern --corner tt
 python3 -m pip install -r requirements.txt && make check
 ```
 
-`make` netlists the xschem leaf cells into `build/xschem`, types the array netlist from `scripts/gen_array.py` into `spice/clire_array.spice` (generated, committed beside its script), compiles the control logic for d_cosim into `build/logic`, and writes the bench stimuli into `build/stim`. `make check` runs pytest on the measurement scripts, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs what these use and runs `make check`.
+`make` netlists the xschem leaf cells into `build/xschem`, draws the array layout into `build/layout` with Magic, types the array netlist from `scripts/gen_array.py` into `spice/clire_array.spice` (generated, committed beside its script), compiles the control logic for d_cosim into `build/logic`, and writes the bench stimuli into `build/stim`. `make check` runs pytest on the measurement scripts, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs what these use and runs `make check`.
 
 ## Layout of the repository
 
@@ -113,6 +133,7 @@ python3 -m pip install -r requirements.txt && make check
 |---|---|
 | `xschem/` | leaf cells, schematics and symbols |
 | `spice/` | the array (generated), the decoder, the logic wrapper and the macro top |
+| `layout/` | Magic script of the array layout |
 | `rtl/` | control logic and its d_cosim wrapper |
 | `benches/` | ngspice decks of the benches |
 | `clire_meas/` | stimulus writer and measurement scripts |
