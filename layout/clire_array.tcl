@@ -1,7 +1,7 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/clire_array.tcl
 
 # must equal TIMING_CELLS in scripts/gen_array.py
-set timing_cells 4
+set timing_cells 3
 
 set rows 16
 set out build/layout

@@ -8,7 +8,7 @@ from pathlib import Path
 ROWS = 16
 COLUMNS = 16
 REPLICAS = 3
-TIMING_CELLS = 4
+TIMING_CELLS = 3
 
 PRECHARGE_W = 0.42
 PRECHARGE_L = 0.15

@@ -18,14 +18,14 @@ xlogic CLK RST_N CE WE A0 A1 A2 A3
 * timing
 xclock CLK CKB CKN PCH_N VDD VSS clire_clkbuf
 xpulse CKB CKN WR WEN TWEN WIN WIN_N VDD VSS clire_wpulse
-xphase CKN RD TBL REN DONE VDD VSS clire_rphase
+xphase CKN RD TBL REN DONE KILL VDD VSS clire_rphase
 xsense_timing DONE CKN SHARE SHARE_N ISO SAE VDD VSS clire_sensegen
 
 * decoder
 xdecoder ROW0 ROW1 ROW2 ROW3 WEN REN TWEN
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ TWWL TWL VDD VSS clire_decoder
++ TWWL TWL KILL VDD VSS clire_decoder
 
 * array, timing cells written at vdd
 xarray WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
@@ -150,6 +150,33 @@ xmatcht VSS TBL VSS VSS sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 p
 xmatchvt_1 TBL VSS VSS sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchvt_2 TBL VSS VSS sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 
+* develop loads, one for each data or timing column and three on each half.
+* Each doubles its line, so the develop is long against the timing loop's delay
+* and the fresh-1 swing varies less across corners.
+xdevelop0 RBL0 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop1 RBL1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop2 RBL2 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop3 RBL3 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop4 RBL4 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop5 RBL5 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop6 RBL6 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop7 RBL7 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop8 RBL8 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop9 RBL9 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop10 RBL10 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop11 RBL11 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop12 RBL12 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop13 RBL13 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop14 RBL14 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop15 RBL15 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelopt TBL VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelopa0 REF_A VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelopa1 REF_A VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelopa2 REF_A VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelopb0 REF_B VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelopb1 REF_B VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelopb2 REF_B VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+
 * estimated wire loads, replaced by extraction once the array is drawn
 .param wire_bitline=6f wire_wordline=8f wire_ref=12f wire_control=20f
 cwr0 RBL0 VSS {wire_bitline}
@@ -230,5 +257,6 @@ cw_CKB CKB VSS {wire_control}
 cw_CKN CKN VSS {wire_control}
 cw_WEN WEN VSS {wire_control}
 cw_REN REN VSS {wire_control}
+cw_KILL KILL VSS {wire_control}
 
 .ends clire

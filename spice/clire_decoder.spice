@@ -3,7 +3,7 @@
 .subckt clire_decoder ROW0 ROW1 ROW2 ROW3 WEN REN TWEN
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ TWWL TWL VDD VSS
++ TWWL TWL KILL VDD VSS
 
 * address complements
 xn0 ROW0 ROW0_N VDD VSS clire_inv
@@ -70,5 +70,26 @@ xr15 PA3 PB3 REN RWL15 VDD VSS clire_wldrv
 * timing column copies, so TWWL and TWL move with a row's wordlines
 xtw VDD VDD TWEN TWWL VDD VSS clire_wldrv
 xtr VDD VDD REN TWL VDD VSS clire_wldrv
+
+* read wordline kill: KILL pulls every read wordline down as soon as the timing
+* column trips, so the develop does not run on through the wordline drivers' path.
+* 2 um outpulls the driver's 2 um pfet until REN falls
+xkill0 RWL0 KILL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+xkill1 RWL1 KILL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+xkill2 RWL2 KILL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+xkill3 RWL3 KILL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+xkill4 RWL4 KILL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+xkill5 RWL5 KILL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+xkill6 RWL6 KILL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+xkill7 RWL7 KILL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+xkill8 RWL8 KILL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+xkill9 RWL9 KILL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+xkill10 RWL10 KILL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+xkill11 RWL11 KILL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+xkill12 RWL12 KILL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+xkill13 RWL13 KILL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+xkill14 RWL14 KILL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+xkill15 RWL15 KILL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+xkillt TWL KILL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
 
 .ends clire_decoder

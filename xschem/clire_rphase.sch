@@ -9,26 +9,27 @@ C {devices/ipin.sym} -300 -270 0 0 {name=p2 lab=RD}
 C {devices/ipin.sym} -300 -240 0 0 {name=p3 lab=TBL}
 C {devices/opin.sym} -200 -300 0 0 {name=p4 lab=REN}
 C {devices/opin.sym} -200 -270 0 0 {name=p5 lab=DONE}
+C {devices/opin.sym} -200 -240 0 0 {name=p8 lab=KILL}
 C {devices/iopin.sym} -120 -300 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -60 -300 0 0 {name=p7 lab=VSS}
-T {detector: trips near vdd/2, its gate stands in for an amplifier input on TBL} -20 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MPS L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {detector: the wide pfet drives the wordline kill directly, so the develop ends one stage after TBL trips; the nfet only resets it} -20 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MPS L=0.15 W=4.0 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l8 lab=TBL}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l9 lab=VDD}
-C {devices/lab_pin.sym} 20 -70 0 0 {name=l10 lab=DET}
+C {devices/lab_pin.sym} 20 -70 0 0 {name=l10 lab=KILL}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l11 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 20 0 0 {name=MNS L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 20 0 0 {name=l12 lab=TBL}
-C {devices/lab_pin.sym} 20 -10 0 0 {name=l13 lab=DET}
+C {devices/lab_pin.sym} 20 -10 0 0 {name=l13 lab=KILL}
 C {devices/lab_pin.sym} 20 50 0 0 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 20 20 0 0 {name=l15 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 160 -100 0 0 {name=MPI L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 140 -100 0 0 {name=l16 lab=DET}
+C {sky130_fd_pr/pfet_01v8.sym} 160 -100 0 0 {name=MPI L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 140 -100 0 0 {name=l16 lab=KILL}
 C {devices/lab_pin.sym} 180 -130 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 180 -70 0 0 {name=l18 lab=DET_N}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=l19 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 160 20 0 0 {name=MNI L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 140 20 0 0 {name=l20 lab=DET}
+C {sky130_fd_pr/nfet_01v8.sym} 160 20 0 0 {name=MNI L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 140 20 0 0 {name=l20 lab=KILL}
 C {devices/lab_pin.sym} 180 -10 0 0 {name=l21 lab=DET_N}
 C {devices/lab_pin.sym} 180 50 0 0 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 180 20 0 0 {name=l23 lab=VSS}

@@ -26,6 +26,9 @@ T {REN} 55 -66 0 1 0.12 0.12 {}
 L 4 60 -40 80 -40 {}
 B 5 78 -42 82 -38 {name=DONE dir=out}
 T {DONE} 55 -46 0 1 0.12 0.12 {}
+L 4 60 -20 80 -20 {}
+B 5 78 -22 82 -18 {name=KILL dir=out}
+T {KILL} 55 -26 0 1 0.12 0.12 {}
 L 4 -80 0 -60 0 {}
 B 5 -82 -2 -78 2 {name=VDD dir=inout}
 T {VDD} -55 -6 0 0 0.12 0.12 {}
