@@ -9,7 +9,7 @@ CLIRE cell and read bitline characterisation
 .param tedge=100p
 .param tdata=3n tfall=10n twen=10.3n tpulse=4n trise=20n tflip=20.3n thold=25n
 .param tstep_rbl=11n tstep_ref_a=15.2n tstep_ref_b=17.5n tstep_back=21n dstep=0.3 tramp=1n
-.param wire_bitline=6f wire_wordline=8f wire_ref=12f wire_control=20f
+.param wire_control=20f
 
 vsupply vdd 0 {vdd}
 
@@ -180,78 +180,32 @@ xmatcht 0 tbl 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58
 xmatchvt_1 tbl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchvt_2 tbl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 
-* wire estimates
-cwr0 rbl0 0 {wire_bitline}
-cwr1 rbl1 0 {wire_bitline}
-cwr2 rbl2 0 {wire_bitline}
-cwr3 rbl3 0 {wire_bitline}
-cwr4 rbl4 0 {wire_bitline}
-cwr5 rbl5 0 {wire_bitline}
-cwr6 rbl6 0 {wire_bitline}
-cwr7 rbl7 0 {wire_bitline}
-cwr8 rbl8 0 {wire_bitline}
-cwr9 rbl9 0 {wire_bitline}
-cwr10 rbl10 0 {wire_bitline}
-cwr11 rbl11 0 {wire_bitline}
-cwr12 rbl12 0 {wire_bitline}
-cwr13 rbl13 0 {wire_bitline}
-cwr14 rbl14 0 {wire_bitline}
-cwr15 rbl15 0 {wire_bitline}
-cww0 wbl0 0 {wire_bitline}
-cww1 wbl1 0 {wire_bitline}
-cww2 wbl2 0 {wire_bitline}
-cww3 wbl3 0 {wire_bitline}
-cww4 wbl4 0 {wire_bitline}
-cww5 wbl5 0 {wire_bitline}
-cww6 wbl6 0 {wire_bitline}
-cww7 wbl7 0 {wire_bitline}
-cww8 wbl8 0 {wire_bitline}
-cww9 wbl9 0 {wire_bitline}
-cww10 wbl10 0 {wire_bitline}
-cww11 wbl11 0 {wire_bitline}
-cww12 wbl12 0 {wire_bitline}
-cww13 wbl13 0 {wire_bitline}
-cww14 wbl14 0 {wire_bitline}
-cww15 wbl15 0 {wire_bitline}
-cwl0 wwl0 0 {wire_wordline}
-cwl1 wwl1 0 {wire_wordline}
-cwl2 wwl2 0 {wire_wordline}
-cwl3 wwl3 0 {wire_wordline}
-cwl4 wwl4 0 {wire_wordline}
-cwl5 wwl5 0 {wire_wordline}
-cwl6 wwl6 0 {wire_wordline}
-cwl7 wwl7 0 {wire_wordline}
-cwl8 wwl8 0 {wire_wordline}
-cwl9 wwl9 0 {wire_wordline}
-cwl10 wwl10 0 {wire_wordline}
-cwl11 wwl11 0 {wire_wordline}
-cwl12 wwl12 0 {wire_wordline}
-cwl13 wwl13 0 {wire_wordline}
-cwl14 wwl14 0 {wire_wordline}
-cwl15 wwl15 0 {wire_wordline}
-crl0 rwl0 0 {wire_wordline}
-crl1 rwl1 0 {wire_wordline}
-crl2 rwl2 0 {wire_wordline}
-crl3 rwl3 0 {wire_wordline}
-crl4 rwl4 0 {wire_wordline}
-crl5 rwl5 0 {wire_wordline}
-crl6 rwl6 0 {wire_wordline}
-crl7 rwl7 0 {wire_wordline}
-crl8 rwl8 0 {wire_wordline}
-crl9 rwl9 0 {wire_wordline}
-crl10 rwl10 0 {wire_wordline}
-crl11 rwl11 0 {wire_wordline}
-crl12 rwl12 0 {wire_wordline}
-crl13 rwl13 0 {wire_wordline}
-crl14 rwl14 0 {wire_wordline}
-crl15 rwl15 0 {wire_wordline}
-cwtb tbl 0 {wire_bitline}
-cwtw twwl 0 {wire_wordline}
-cwtr twl 0 {wire_wordline}
-cwra ref_a 0 {wire_ref}
-cwrb ref_b 0 {wire_ref}
-cwrep0 r0wbl 0 {3*wire_bitline}
-cwrep1 r1wbl 0 {3*wire_bitline}
+* develop loads, as in the macro top
+xdevelop0 rbl0 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop1 rbl1 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop2 rbl2 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop3 rbl3 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop4 rbl4 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop5 rbl5 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop6 rbl6 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop7 rbl7 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop8 rbl8 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop9 rbl9 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop10 rbl10 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop11 rbl11 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop12 rbl12 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop13 rbl13 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop14 rbl14 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop15 rbl15 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelopt tbl 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelopa0 ref_a 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelopa1 ref_a 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelopa2 ref_a 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelopb0 ref_b 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelopb1 ref_b 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelopb2 ref_b 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+
+* control wires, the array's own wiring is extracted
 cw_pch_n pch_n 0 {wire_control}
 cw_ckb ckb 0 {wire_control}
 cw_ckn ckn 0 {wire_control}
@@ -273,6 +227,9 @@ rsense sense_s sense_in 1k
 xmatch_probe 0 match_in 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 xmatchv_probe_1 match_in 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchv_probe_2 match_in 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xdevelop_probe develop_in 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+vdevelop develop_s 0 pwl(0 {vdd} {tstep_rbl} {vdd} {tstep_rbl+tramp} {vdd-dstep} {tstep_back} {vdd-dstep} {tstep_back+tramp} {vdd})
+rdevelop develop_s develop_in 1k
 vmatch match_s 0 pwl(0 {vdd} {tstep_rbl} {vdd} {tstep_rbl+tramp} {vdd-dstep} {tstep_back} {vdd-dstep} {tstep_back+tramp} {vdd})
 rmatch match_s match_in 1k
 
@@ -302,16 +259,16 @@ rread_bl read_bl_s read_bl 1k
 .meas tran wbl_hold_ns param='(wbl_move-wwl_off)*1e9'
 
 * write
-.meas tran stored1_v find v(xarray.xdata_0_0.sn) at={trise-0.5n}
-.meas tran stored0_v find v(xarray.xdata_0_1.sn) at={trise-0.5n}
+.meas tran stored1_v find v(xarray.xdata_0_0_sn) at={trise-0.5n}
+.meas tran stored0_v find v(xarray.xdata_0_1_sn) at={trise-0.5n}
 
 * hold, each write bitline at the opposite level
-.meas tran hold1_0 find v(xarray.xdata_0_0.sn) at={thold}
-.meas tran hold1_10 find v(xarray.xdata_0_0.sn) at={thold+10u}
-.meas tran hold1_20 find v(xarray.xdata_0_0.sn) at={thold+20u}
-.meas tran hold0_0 find v(xarray.xdata_0_1.sn) at={thold}
-.meas tran hold0_10 find v(xarray.xdata_0_1.sn) at={thold+10u}
-.meas tran hold0_20 find v(xarray.xdata_0_1.sn) at={thold+20u}
+.meas tran hold1_0 find v(xarray.xdata_0_0_sn) at={thold}
+.meas tran hold1_10 find v(xarray.xdata_0_0_sn) at={thold+10u}
+.meas tran hold1_20 find v(xarray.xdata_0_0_sn) at={thold+20u}
+.meas tran hold0_0 find v(xarray.xdata_0_1_sn) at={thold}
+.meas tran hold0_10 find v(xarray.xdata_0_1_sn) at={thold+10u}
+.meas tran hold0_20 find v(xarray.xdata_0_1_sn) at={thold+20u}
 .meas tran droop1_10us_mv param='(hold1_0-hold1_10)*1000'
 .meas tran droop1_20us_mv param='(hold1_0-hold1_20)*1000'
 .meas tran droop0_10us_mv param='(hold0_10-hold0_0)*1000'
@@ -340,8 +297,12 @@ rread_bl read_bl_s read_bl 1k
 .meas tran match_v0 find v(match_in) at={tstep_rbl-0.2n}
 .meas tran match_v1 find v(match_in) at={tstep_rbl+2n}
 .meas tran match_cap_ff param='match_q/(match_v0-match_v1)*1e15'
-* every column of the macro is loaded, so the bare column is the loaded one less both probes
-.meas tran rbl_cap_ff param='rbl_total_ff-sense_input_ff-match_cap_ff'
+.meas tran develop_q integ i(vdevelop) from={tstep_rbl-0.2n} to={tstep_rbl+2n}
+.meas tran develop_v0 find v(develop_in) at={tstep_rbl-0.2n}
+.meas tran develop_v1 find v(develop_in) at={tstep_rbl+2n}
+.meas tran develop_cap_ff param='develop_q/(develop_v0-develop_v1)*1e15'
+* every column of the macro is loaded, so the bare column is the loaded one less the three probes
+.meas tran rbl_cap_ff param='rbl_total_ff-sense_input_ff-match_cap_ff-develop_cap_ff'
 .meas tran ref_a_q integ i(vref_a) from={tstep_ref_a-0.2n} to={tstep_ref_a+2n}
 .meas tran ref_a_v0 find v(ref_a) at={tstep_ref_a-0.2n}
 .meas tran ref_a_v1 find v(ref_a) at={tstep_ref_a+2n}
@@ -355,9 +316,9 @@ rread_bl read_bl_s read_bl 1k
 
 .control
 set num_threads=1
-save v(wwl0) v(wbl0) v(rbl2) v(ref_a) v(ref_b) v(sense_in) v(match_in)
-+ v(xarray.xdata_0_0.sn) v(xarray.xdata_0_1.sn) v(xprobe.sn)
-+ i(vrbl) i(vref_a) i(vref_b) i(vsense) i(vmatch) i(vprobe) i(vread_bl)
+save v(wwl0) v(wbl0) v(rbl2) v(ref_a) v(ref_b) v(sense_in) v(match_in) v(develop_in)
++ v(xarray.xdata_0_0_sn) v(xarray.xdata_0_1_sn) v(xprobe.sn)
++ i(vrbl) i(vref_a) i(vref_b) i(vsense) i(vmatch) i(vdevelop) i(vprobe) i(vread_bl)
 run
 echo gmin = 1e-15
 quit

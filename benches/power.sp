@@ -2,7 +2,7 @@ CLIRE power: start-up search, then alternating writes and reads
 .include macro.inc
 .include ../build/stim/power.spice
 
-.tran 100p {stimulus_end}
+.tran 100p {stimulus_end} 0 1n
 
 .control
 set num_threads=1

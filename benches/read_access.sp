@@ -2,7 +2,7 @@ CLIRE read access: zeros, ones, zeros and a single one written to the far row an
 .include macro.inc
 .include ../build/stim/read_access.spice
 
-.tran 50p {stimulus_end}
+.tran 50p {stimulus_end} 0 1n
 
 .control
 set num_threads=1

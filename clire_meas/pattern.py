@@ -1,6 +1,6 @@
 """bits_correct of the pattern bench: every read word sampled just before the next rising edge."""
 
-from . import post, stimulus, timing, waves
+from . import post, reads, stimulus, timing, waves
 
 SAMPLE_BEFORE_EDGE = 0.5e-9
 
@@ -31,11 +31,25 @@ def ready_cycles(record, schedule, vdd):
     return sum(release < rise <= ready_at for rise in schedule.rises)
 
 
+def fresh_swings(record, schedule, vdd):
+    """Lowest and highest fall of a read bitline holding 1 at latch enable, over every checked read."""
+    swings = []
+    for cycle, row, expected in schedule.reads():
+        if schedule.cycles[cycle].tag != "check":
+            continue
+        times = reads.events(record, schedule, cycle, row, vdd)
+        swings += [reads.swing_mv(record, times, bit) for bit in range(16) if expected >> bit & 1]
+    if not swings:
+        raise waves.WaveError("no checked read holds a 1")
+    return min(swings), max(swings)
+
+
 def figures(record, schedule, vdd):
     correct, ready = bits_correct(record, schedule, vdd)
+    swing_low, swing_high = fresh_swings(record, schedule, vdd)
     edge_margin, bitline_gap = timing.write_timing(record, schedule, vdd)
     return {"bits_correct": correct, "ready_cycles": ready, "write_edge_margin_ns": edge_margin,
-            "wbl_after_wwl_ns": bitline_gap}
+            "wbl_after_wwl_ns": bitline_gap, "swing1_low_mv": swing_low, "swing1_high_mv": swing_high}
 
 
 if __name__ == "__main__":

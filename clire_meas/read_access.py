@@ -3,8 +3,6 @@
 from . import post, reads, stimulus, waves
 
 COLUMN = 15
-# the precharged level is taken just before RWL rises
-PRECHARGED = 0.1e-9
 
 
 def figures(record, schedule, vdd):
@@ -21,8 +19,7 @@ def figures(record, schedule, vdd):
         to_sae.append(times["sae"] - times["rwl_fall"])
         correct += reads.bits_correct(reads.word(record, times, vdd), word)
         if word == 0xFFFF:
-            before = reads.level(record, f"xdut.rbl{COLUMN}", times["rwl_rise"] - PRECHARGED)
-            swing = (before - reads.level(record, f"xdut.rbl{COLUMN}", times["rwl_fall"])) * 1e3
+            swing = reads.swing_mv(record, times, COLUMN)
         if previous is not None and bit != previous:
             dout = waves.crossing(time, waves.signal(record, f"dout{COLUMN}"), vdd / 2, "rise" if bit else "fall",
                                   after=times["sae"], before=times["edge"])

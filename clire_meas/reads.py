@@ -79,6 +79,12 @@ def margin_mv(record, times, word):
     return worst * 1e3
 
 
+def swing_mv(record, times, bit, before=0.1e-9):
+    """Fall of RBL bit from its precharged level, taken just before RWL rises, to latch enable."""
+    precharged = level(record, f"xdut.rbl{bit}", times["rwl_rise"] - before)
+    return (precharged - level(record, f"xdut.rbl{bit}", times["latch"])) * 1e3
+
+
 def word(record, times, vdd, before=0.5e-9):
     """DOUT just before the next rising edge."""
     return sum((level(record, f"dout{bit}", times["edge"] - before) > vdd / 2) << bit for bit in range(16))

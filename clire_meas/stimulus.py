@@ -123,7 +123,8 @@ def retention(hold=10e-6):
 
 def read_access():
     cycles = startup()
-    for word in (0x0000, 0xFFFF, 0x0000, 0x8000):
+    # one bit against fifteen on the same half shows the kickback between amplifiers harmless
+    for word in (0x0000, 0xFFFF, 0x0000, 0x8000, 0x0001, 0xFFFE):
         cycles += [Cycle("write", 15, word), Cycle("read", 15, tag="access")]
     return Schedule(cycles + [Cycle()])
 

@@ -13,7 +13,8 @@ from pathlib import Path
 from . import post, reads, stimulus, waves
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["spice/clire.spice", "spice/clire_decoder.spice", "spice/clire_array.spice", "spice/clire_logic.spice"]
+# the array is a listed cell, so signoff's netlist holds it, extracted
+SOURCES = ["spice/clire.spice", "spice/clire_decoder.spice", "spice/clire_logic.spice"]
 CODE_PINS = [f"tc{bit}" for bit in range(4)]
 SIGNALS = (["ready", "xdut.rwl5", "xdut.share_n", "xdut.iso", "xdut.sae", "xdut.ref_a", "xdut.ref_b"] + CODE_PINS
            + [f"xdut.rbl{bit}" for bit in range(16)] + [f"dout{bit}" for bit in range(16)]
@@ -51,7 +52,7 @@ def deck(folder, header, netlist):
     macro = (ROOT / "benches/macro.inc").read_text()
     lines += [line for line in macro.splitlines() if not line.lower().startswith(".include")]
     vectors = " ".join(f"v({name})" for name in SIGNALS)
-    lines += [".include stimulus.spice", ".tran 100p {stimulus_end}", ".control", "set num_threads=1",
+    lines += [".include stimulus.spice", ".tran 100p {stimulus_end} 0 1n", ".control", "set num_threads=1",
               f"save {vectors}", "run", "set wr_singlescale", "set wr_vecnames", f"wrdata trim.dat {vectors}", "quit",
               ".endc", ".end"]
     path = folder / "trim.sp"
@@ -91,6 +92,7 @@ def figures(record, schedule, vdd):
     best = min(errors, key=lambda index: abs(errors[index]))
     return {"settle_cycles": settle_cycles, "searched_code": code, "best_code": best,
             "code_distance": abs(code - best), "searched_error_mv": reads.reference_error_mv(record, times),
+            "halves_apart_mv": reads.halves_apart_mv(record, times),
             "best_error_mv": errors[best], "step_mv": (errors[15] - errors[0]) / 15,
             "span_low_mv": errors[0] - errors[8], "span_high_mv": errors[15] - errors[8]}
 

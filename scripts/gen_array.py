@@ -112,6 +112,16 @@ def netlist(rows=None):
     lines.append(pfet("xprecharge_timing", "TBL", "PCH_N", "VDD", "VDD",
                       PRECHARGE_W, PRECHARGE_L))
 
+    if idle:
+        # the slice is never drawn, so it carries the wire estimates that the whole
+        # array had before its layout was extracted
+        lines += ["", "* estimated wires", ".param wire_bitline=6f wire_wordline=8f wire_ref=12f"]
+        nets = [(f"RBL{c}", "wire_bitline") for c in range(COLUMNS)] + [(f"WBL{c}", "wire_bitline") for c in range(COLUMNS)]
+        nets += [(f"WWL{r}", "wire_wordline") for r in range(ROWS)] + [(f"RWL{r}", "wire_wordline") for r in range(ROWS)]
+        nets += [("TBL", "wire_bitline"), ("TWWL", "wire_wordline"), ("TWL", "wire_wordline"),
+                 ("R0BL", "wire_ref"), ("R1BL", "wire_ref"), ("R0WBL", "3*wire_bitline"), ("R1WBL", "3*wire_bitline")]
+        lines += [f"cwire_{net.lower()} {net} VSS {{{value}}}" for net, value in nets]
+
     lines += ["", ".ends clire_array" if rows is None else ".ends clire_array_slice", ""]
     return "\n".join(lines)
 

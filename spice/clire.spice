@@ -177,79 +177,8 @@ xdevelopb0 REF_B VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
 xdevelopb1 REF_B VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
 xdevelopb2 REF_B VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
 
-* estimated wire loads, replaced by extraction once the array is drawn
-.param wire_bitline=6f wire_wordline=8f wire_ref=12f wire_control=20f
-cwr0 RBL0 VSS {wire_bitline}
-cwr1 RBL1 VSS {wire_bitline}
-cwr2 RBL2 VSS {wire_bitline}
-cwr3 RBL3 VSS {wire_bitline}
-cwr4 RBL4 VSS {wire_bitline}
-cwr5 RBL5 VSS {wire_bitline}
-cwr6 RBL6 VSS {wire_bitline}
-cwr7 RBL7 VSS {wire_bitline}
-cwr8 RBL8 VSS {wire_bitline}
-cwr9 RBL9 VSS {wire_bitline}
-cwr10 RBL10 VSS {wire_bitline}
-cwr11 RBL11 VSS {wire_bitline}
-cwr12 RBL12 VSS {wire_bitline}
-cwr13 RBL13 VSS {wire_bitline}
-cwr14 RBL14 VSS {wire_bitline}
-cwr15 RBL15 VSS {wire_bitline}
-cww0 WBL0 VSS {wire_bitline}
-cww1 WBL1 VSS {wire_bitline}
-cww2 WBL2 VSS {wire_bitline}
-cww3 WBL3 VSS {wire_bitline}
-cww4 WBL4 VSS {wire_bitline}
-cww5 WBL5 VSS {wire_bitline}
-cww6 WBL6 VSS {wire_bitline}
-cww7 WBL7 VSS {wire_bitline}
-cww8 WBL8 VSS {wire_bitline}
-cww9 WBL9 VSS {wire_bitline}
-cww10 WBL10 VSS {wire_bitline}
-cww11 WBL11 VSS {wire_bitline}
-cww12 WBL12 VSS {wire_bitline}
-cww13 WBL13 VSS {wire_bitline}
-cww14 WBL14 VSS {wire_bitline}
-cww15 WBL15 VSS {wire_bitline}
-cwl0 WWL0 VSS {wire_wordline}
-crl0 RWL0 VSS {wire_wordline}
-cwl1 WWL1 VSS {wire_wordline}
-crl1 RWL1 VSS {wire_wordline}
-cwl2 WWL2 VSS {wire_wordline}
-crl2 RWL2 VSS {wire_wordline}
-cwl3 WWL3 VSS {wire_wordline}
-crl3 RWL3 VSS {wire_wordline}
-cwl4 WWL4 VSS {wire_wordline}
-crl4 RWL4 VSS {wire_wordline}
-cwl5 WWL5 VSS {wire_wordline}
-crl5 RWL5 VSS {wire_wordline}
-cwl6 WWL6 VSS {wire_wordline}
-crl6 RWL6 VSS {wire_wordline}
-cwl7 WWL7 VSS {wire_wordline}
-crl7 RWL7 VSS {wire_wordline}
-cwl8 WWL8 VSS {wire_wordline}
-crl8 RWL8 VSS {wire_wordline}
-cwl9 WWL9 VSS {wire_wordline}
-crl9 RWL9 VSS {wire_wordline}
-cwl10 WWL10 VSS {wire_wordline}
-crl10 RWL10 VSS {wire_wordline}
-cwl11 WWL11 VSS {wire_wordline}
-crl11 RWL11 VSS {wire_wordline}
-cwl12 WWL12 VSS {wire_wordline}
-crl12 RWL12 VSS {wire_wordline}
-cwl13 WWL13 VSS {wire_wordline}
-crl13 RWL13 VSS {wire_wordline}
-cwl14 WWL14 VSS {wire_wordline}
-crl14 RWL14 VSS {wire_wordline}
-cwl15 WWL15 VSS {wire_wordline}
-crl15 RWL15 VSS {wire_wordline}
-cwtb TBL VSS {wire_bitline}
-cwtw TWWL VSS {wire_wordline}
-cwtr TWL VSS {wire_wordline}
-cwra REF_A VSS {wire_ref}
-cwrb REF_B VSS {wire_ref}
-cwrep0 R0WBL VSS {3*wire_bitline}
-cwrep1 R1WBL VSS {3*wire_bitline}
+* estimated control wires, the array's own wiring is extracted
+.param wire_control=20f
 cw_PCH_N PCH_N VSS {wire_control}
 cw_SAE SAE VSS {wire_control}
 cw_ISO ISO VSS {wire_control}
@@ -258,5 +187,4 @@ cw_CKN CKN VSS {wire_control}
 cw_WEN WEN VSS {wire_control}
 cw_REN REN VSS {wire_control}
 cw_KILL KILL VSS {wire_control}
-
 .ends clire

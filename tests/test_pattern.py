@@ -60,3 +60,29 @@ def test_short_record_fails():
     record = {name: values[: values.size // 2] for name, values in ideal(schedule).items()}
     with pytest.raises(waves.WaveError):
         pattern.bits_correct(record, schedule, VDD)
+
+
+def test_fresh_swings_lowest_and_highest_in_either_order():
+    import macro_record
+    schedule = stimulus.pattern()
+    reads = [cycle for cycle, _, _ in schedule.reads()]
+    expected = {cycle: word for cycle, _, word in schedule.reads()}
+    for weak, strong in ((reads[0], reads[-1]), (reads[-1], reads[0])):
+        def levels(index):
+            swing = 0.26 if index == weak else 0.39 if index == strong else 0.3
+            word = expected[index]
+            bitlines = {bit: VDD - swing if word >> bit & 1 else VDD - 0.01 for bit in range(16)}
+            return (VDD - 0.01, VDD - swing, VDD - swing / 2, bitlines, word)
+        record = macro_record.build(schedule, levels)
+        low, high = pattern.fresh_swings(record, schedule, VDD)
+        assert low == pytest.approx(260, abs=2) and high == pytest.approx(390, abs=2)
+
+
+def test_fresh_swings_need_the_bitlines():
+    import macro_record
+    schedule = stimulus.pattern()
+    expected = {cycle: word for cycle, _, word in schedule.reads()}
+    record = macro_record.build(schedule, lambda index: (VDD, VDD - 0.3, VDD - 0.15, {}, expected[index]))
+    del record["xdut.rbl3"]
+    with pytest.raises(waves.WaveError):
+        pattern.fresh_swings(record, schedule, VDD)

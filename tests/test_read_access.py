@@ -26,7 +26,7 @@ def test_known_access_and_phases():
     assert found["rwl_fall_to_sae_ns"] == pytest.approx(0.6, abs=0.01)
     assert found["sae_to_q_ns"] == pytest.approx(0.2, abs=0.05)
     assert found["swing1_mv"] == pytest.approx(350, abs=1)
-    assert found["bits_correct"] == 64
+    assert found["bits_correct"] == 96
 
 
 def test_smaller_swing_is_seen():
