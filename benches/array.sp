@@ -135,6 +135,8 @@ save v(wwl5) v(rwl5) v(r0bl) v(r1bl) v(wbl0) v(wbl1) v(wbl2) v(wbl3) v(wbl4) v(w
 + v(rbl3) v(rbl4) v(rbl5) v(rbl6) v(rbl7) v(rbl8) v(rbl9) v(rbl10) v(rbl11) v(rbl12) v(rbl13)
 + v(rbl14) v(rbl15)
 run
+* analysis time and peak size, for the cost records
+rusage
 set wr_singlescale
 set wr_vecnames
 wrdata array.dat v(wwl5) v(rwl5) v(r0bl) v(r1bl) v(wbl0) v(wbl1) v(wbl2) v(wbl3) v(wbl4) v(wbl5)

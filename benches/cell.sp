@@ -1,5 +1,5 @@
-CLIRE cell and read bitline characterisation
-.include ../spice/clire_array.spice
+CLIRE cell: write, 20 us hold and read current on the schematic slice of the array
+.include ../build/spice/clire_array_slice.spice
 
 * retention leaks picoamperes, so gmin, abstol and chgtol sit far below their defaults.
 * reltol is tightened because the hold takes 50 ns steps, and the steps of the write
@@ -58,13 +58,13 @@ xrl15 vdd rwl15 vdd 0 clire_inv
 xtwl vdd twwl vdd 0 clire_inv
 xtrl vdd twl vdd 0 clire_inv
 
-* array as the macro wires it
+* array slice as the macro wires the array, rows 0, 1 and 5 drawn as cells
 xarray wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + twwl twl
 + wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
-+ r0wbl r1wbl ref_a ref_b vdd tbl pch_n vdd 0 clire_array
++ r0wbl r1wbl ref_a ref_b vdd tbl pch_n vdd 0 clire_array_slice
 
 * write data: column 0 takes a 1 and column 1 a 0, each bitline opposite before and after
 vd0 d0_s 0 pwl(0 0 {tdata} 0 {tdata+tedge} {vdd} {tflip} {vdd} {tflip+tedge} 0)
@@ -259,16 +259,16 @@ rread_bl read_bl_s read_bl 1k
 .meas tran wbl_hold_ns param='(wbl_move-wwl_off)*1e9'
 
 * write
-.meas tran stored1_v find v(xarray.xdata_0_0_sn) at={trise-0.5n}
-.meas tran stored0_v find v(xarray.xdata_0_1_sn) at={trise-0.5n}
+.meas tran stored1_v find v(xarray.xdata_0_0.sn) at={trise-0.5n}
+.meas tran stored0_v find v(xarray.xdata_0_1.sn) at={trise-0.5n}
 
 * hold, each write bitline at the opposite level
-.meas tran hold1_0 find v(xarray.xdata_0_0_sn) at={thold}
-.meas tran hold1_10 find v(xarray.xdata_0_0_sn) at={thold+10u}
-.meas tran hold1_20 find v(xarray.xdata_0_0_sn) at={thold+20u}
-.meas tran hold0_0 find v(xarray.xdata_0_1_sn) at={thold}
-.meas tran hold0_10 find v(xarray.xdata_0_1_sn) at={thold+10u}
-.meas tran hold0_20 find v(xarray.xdata_0_1_sn) at={thold+20u}
+.meas tran hold1_0 find v(xarray.xdata_0_0.sn) at={thold}
+.meas tran hold1_10 find v(xarray.xdata_0_0.sn) at={thold+10u}
+.meas tran hold1_20 find v(xarray.xdata_0_0.sn) at={thold+20u}
+.meas tran hold0_0 find v(xarray.xdata_0_1.sn) at={thold}
+.meas tran hold0_10 find v(xarray.xdata_0_1.sn) at={thold+10u}
+.meas tran hold0_20 find v(xarray.xdata_0_1.sn) at={thold+20u}
 .meas tran droop1_10us_mv param='(hold1_0-hold1_10)*1000'
 .meas tran droop1_20us_mv param='(hold1_0-hold1_20)*1000'
 .meas tran droop0_10us_mv param='(hold0_10-hold0_0)*1000'
@@ -284,42 +284,14 @@ rread_bl read_bl_s read_bl 1k
 .meas tran iread_a find i(vread_bl) at={tstep_rbl}
 .meas tran iread1_ua param='-iread_a*1e6'
 
-* read bitline and reference halves
-.meas tran rbl_q integ i(vrbl) from={tstep_rbl-0.2n} to={tstep_rbl+2n}
-.meas tran rbl_v0 find v(rbl2) at={tstep_rbl-0.2n}
-.meas tran rbl_v1 find v(rbl2) at={tstep_rbl+2n}
-.meas tran rbl_total_ff param='rbl_q/(rbl_v0-rbl_v1)*1e15'
-.meas tran sense_q integ i(vsense) from={tstep_rbl-0.2n} to={tstep_rbl+2n}
-.meas tran sense_v0 find v(sense_in) at={tstep_rbl-0.2n}
-.meas tran sense_v1 find v(sense_in) at={tstep_rbl+2n}
-.meas tran sense_input_ff param='sense_q/(sense_v0-sense_v1)*1e15'
-.meas tran match_q integ i(vmatch) from={tstep_rbl-0.2n} to={tstep_rbl+2n}
-.meas tran match_v0 find v(match_in) at={tstep_rbl-0.2n}
-.meas tran match_v1 find v(match_in) at={tstep_rbl+2n}
-.meas tran match_cap_ff param='match_q/(match_v0-match_v1)*1e15'
-.meas tran develop_q integ i(vdevelop) from={tstep_rbl-0.2n} to={tstep_rbl+2n}
-.meas tran develop_v0 find v(develop_in) at={tstep_rbl-0.2n}
-.meas tran develop_v1 find v(develop_in) at={tstep_rbl+2n}
-.meas tran develop_cap_ff param='develop_q/(develop_v0-develop_v1)*1e15'
-* every column of the macro is loaded, so the bare column is the loaded one less the three probes
-.meas tran rbl_cap_ff param='rbl_total_ff-sense_input_ff-match_cap_ff-develop_cap_ff'
-.meas tran ref_a_q integ i(vref_a) from={tstep_ref_a-0.2n} to={tstep_ref_a+2n}
-.meas tran ref_a_v0 find v(ref_a) at={tstep_ref_a-0.2n}
-.meas tran ref_a_v1 find v(ref_a) at={tstep_ref_a+2n}
-.meas tran ref_a_ff param='ref_a_q/(ref_a_v0-ref_a_v1)*1e15'
-.meas tran ref_b_q integ i(vref_b) from={tstep_ref_b-0.2n} to={tstep_ref_b+2n}
-.meas tran ref_b_v0 find v(ref_b) at={tstep_ref_b-0.2n}
-.meas tran ref_b_v1 find v(ref_b) at={tstep_ref_b+2n}
-.meas tran ref_b_ff param='ref_b_q/(ref_b_v0-ref_b_v1)*1e15'
-.meas tran half_ratio param='ref_a_ff/rbl_total_ff'
-.meas tran half_ratio_b param='ref_b_ff/rbl_total_ff'
-
 .control
 set num_threads=1
 save v(wwl0) v(wbl0) v(rbl2) v(ref_a) v(ref_b) v(sense_in) v(match_in) v(develop_in)
-+ v(xarray.xdata_0_0_sn) v(xarray.xdata_0_1_sn) v(xprobe.sn)
++ v(xarray.xdata_0_0.sn) v(xarray.xdata_0_1.sn) v(xprobe.sn)
 + i(vrbl) i(vref_a) i(vref_b) i(vsense) i(vmatch) i(vdevelop) i(vprobe) i(vread_bl)
 run
+* analysis time and peak size, for the cost records
+rusage
 echo gmin = 1e-15
 quit
 .endc

@@ -8,6 +8,8 @@ CLIRE power: start-up search, then alternating writes and reads
 set num_threads=1
 save v(ready) i(vsupply)
 run
+* analysis time and peak size, for the cost records
+rusage
 set wr_singlescale
 set wr_vecnames
 wrdata power.dat v(ready) i(vsupply)

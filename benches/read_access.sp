@@ -13,6 +13,8 @@ save v(xdut.rwl15) v(xdut.s15) v(xdut.sb15) v(xdut.share_n) v(xdut.iso) v(xdut.s
 + v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14)
 + v(dout15)
 run
+* analysis time and peak size, for the cost records
+rusage
 set wr_singlescale
 set wr_vecnames
 wrdata read_access.dat v(xdut.rwl15) v(xdut.s15) v(xdut.sb15) v(xdut.share_n) v(xdut.iso) v(xdut.sae)

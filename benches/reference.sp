@@ -19,6 +19,8 @@ save v(xdut.rwl5) v(xdut.share_n) v(xdut.iso) v(xdut.sae) v(xdut.ref_a) v(xdut.r
 + v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11)
 + v(dout12) v(dout13) v(dout14) v(dout15)
 run
+* analysis time and peak size, for the cost records
+rusage
 set wr_singlescale
 set wr_vecnames
 wrdata reference.dat v(xdut.rwl5) v(xdut.share_n) v(xdut.iso) v(xdut.sae) v(xdut.ref_a)

@@ -23,6 +23,8 @@ save v(xdut.rwl5) v(xdut.share_n) v(xdut.iso) v(xdut.sae) v(xdut.ref_a) v(xdut.r
 + v(xdut.xsense12.gn) v(xdut.xsense13.gp) v(xdut.xsense13.gn) v(xdut.xsense14.gp)
 + v(xdut.xsense14.gn) v(xdut.xsense15.gp) v(xdut.xsense15.gn)
 run
+* analysis time and peak size, for the cost records
+rusage
 set wr_singlescale
 set wr_vecnames
 wrdata retention.dat v(xdut.rwl5) v(xdut.share_n) v(xdut.iso) v(xdut.sae) v(xdut.ref_a)

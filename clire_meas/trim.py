@@ -53,7 +53,7 @@ def deck(folder, header, netlist):
     lines += [line for line in macro.splitlines() if not line.lower().startswith(".include")]
     vectors = " ".join(f"v({name})" for name in SIGNALS)
     lines += [".include stimulus.spice", ".tran 100p {stimulus_end} 0 1n", ".control", "set num_threads=1",
-              f"save {vectors}", "run", "set wr_singlescale", "set wr_vecnames", f"wrdata trim.dat {vectors}", "quit",
+              f"save {vectors}", "run", "rusage", "set wr_singlescale", "set wr_vecnames", f"wrdata trim.dat {vectors}", "quit",
               ".endc", ".end"]
     path = folder / "trim.sp"
     path.write_text("\n".join(lines) + "\n")
