@@ -6,6 +6,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "cell.sp"
+LINES = ROOT / "benches" / "lines.sp"
+DEVELOP = "sky130_fd_pr__cap_mim_m3_1"
 TOP = ROOT / "spice" / "clire.spice"
 MATCH = "sky130_fd_pr__nfet_01v8"
 GROUND = {"vss": "0", "0": "0"}
@@ -47,7 +49,7 @@ def params(text):
 
 @pytest.fixture(scope="module")
 def netlists():
-    return instances(top_body()), instances(BENCH.read_text())
+    return instances(top_body()), instances(LINES.read_text())
 
 
 def sense_inputs(found, pin):
@@ -71,6 +73,13 @@ def test_data_bitlines_carry_one_sense_input_and_one_matching_load(netlists):
         assert caps["tbl"] == 1
 
 
+def test_develop_loads_one_a_line_and_three_a_half(netlists):
+    for found in netlists:
+        loads = Counter(nodes[0] for nodes, cell in found.values() if cell == DEVELOP)
+        assert all(loads[f"rbl{column}"] == 1 for column in range(16))
+        assert loads["tbl"] == 1 and loads["ref_a"] == 3 and loads["ref_b"] == 3
+
+
 def test_array_and_reference_wired_as_in_the_macro(netlists):
     top, bench = netlists
     array_top = next(nodes for nodes, cell in top.values() if cell == "clire_array")
@@ -82,7 +91,7 @@ def test_array_and_reference_wired_as_in_the_macro(netlists):
 
 
 def test_wire_estimates_follow_the_macro():
-    top, bench = params(top_body()), params(BENCH.read_text())
+    top, bench = params(top_body()), params(LINES.read_text())
     wires = [name for name in top if name.startswith("wire_")]
     assert wires
     for name in wires:
