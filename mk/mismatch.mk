@@ -1,0 +1,12 @@
+# 200 fixed-seed mismatch samples of the reference and offset benches, outside CI;
+# the figures are recorded in doc/mismatch and the datasheet's histogram in doc/plots
+MISMATCH_SAMPLES ?= 200
+MISMATCH_JOBS ?= 8
+
+.PHONY: mismatch
+mismatch: all
+	$(PYTHON) -m pip install --quiet -r requirements-plots.txt
+	signoff sim signoff/clire.toml reference offset --corner tt --samples $(MISMATCH_SAMPLES) \
+	    -j $(MISMATCH_JOBS) --out $(BUILD)/mismatch > $(BUILD)/mismatch.log 2>&1 || (tail -5 $(BUILD)/mismatch.log; exit 1)
+	$(PYTHON) scripts/mismatch.py $(BUILD)/mismatch --record doc/mismatch --plot doc/plots/mismatch.png
+	grep "^row" $(BUILD)/mismatch.log
