@@ -49,7 +49,7 @@ def deck(folder, header, netlist):
         (folder / Path(source).name).write_text(text)
         lines.append(f".include {Path(source).name}")
     (folder / "stimulus.spice").write_text(stimulus.trim().spice())
-    macro = (ROOT / "benches/macro.inc").read_text()
+    macro = (ROOT / "benches/macro.inc").read_text() + (ROOT / "benches/loads.inc").read_text()
     lines += [line for line in macro.splitlines() if not line.lower().startswith(".include")]
     vectors = " ".join(f"v({name})" for name in SIGNALS)
     lines += [".include stimulus.spice", ".tran 100p {stimulus_end} 0 1n", ".control", "set num_threads=1",

@@ -83,3 +83,11 @@ def test_missing_root_file_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(trim, "ROOT", tmp_path)
     with pytest.raises(waves.WaveError):
         trim.resolve('sim_args=["$ROOT/build/none.vvp"]', tmp_path)
+
+
+def test_deck_carries_the_supply_and_pin_loads_but_not_the_array(tmp_path):
+    # make builds the logic image that the deck links
+    path = trim.deck(tmp_path, "header.spice", "cells.spice")
+    text = path.read_text().lower()
+    assert "vsupply vdd 0 {vdd}" in text and "cout15 dout15 0 10f" in text
+    assert "clire_array.spice" not in text and ".include loads.inc" not in text
