@@ -5,7 +5,9 @@ CLIRE retention: a word and its inverse written, clock stopped high for 10 us, r
 * the hold leaks picoamperes, so gmin is set a thousand times below its default
 .option gmin=1e-15
 
-.tran 100p {stimulus_end} 0 1n
+* the clock is stopped through each hold, so the step ceiling is raised to 20 ns there and
+* the edges are left to the truncation error
+.tran 100p {stimulus_end} 0 20n
 
 .control
 set num_threads=1
