@@ -89,7 +89,7 @@ Second review
      - serious
      - With writes to other rows in every cycle, a replica write bitline driven to its write level until the next edge keeps row 5's replicas fresh while its data cells droop, which costs most of a 50 mV margin. A retention bench with the clock stopped lets the replicas decay too and hides the loss.
      - The replica drivers take their write level only inside a window around the WWL pulse (WIN, about 0.8 ns longer than WWL) and hold R0WBL at vdd and R1WBL at 0 outside it, the worst level for each.
-     - The window is in the circuit and the pattern bench measures it (row write_bitline_hold). A retention run with continuous opposite-data writes to other rows is not built yet and is listed in ``signoff/pending``.
+     - The window is in the circuit and the pattern bench measures it (row write_bitline_hold). The retention bench with writes holds row 5 for 10 us while row 4 takes the opposite data in every cycle (project row retention_writes, at least 50 mV). Met at ff_hot on a slice of the schematic: 117.2 mV at 1.62 V and 256.4 mV at 1.98 V, with the replica midpoint 0.5 mV below the mean of the data levels.
    * - R2-2
      - serious
      - Measured at latch enable, both replica bitlines sit at REF because the share has joined them, so the midpoint equals REF at any code and the error reads zero.

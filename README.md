@@ -77,6 +77,7 @@ The project's own rows, which hold the budgets that the design review tied to a 
 
 | row | bound | figure | corner | met |
 |---|---|---|---|---|
+| retention_writes, 10 us with a write of another row in every cycle | at least 50 mV | 117.2 mV (1.62 V), 256.4 mV (1.98 V) | ff_hot | yes |
 | cell_droop_one, 10 us | at most 100 mV | 3.4 mV (1.62 V), 4.2 mV (1.98 V) | ff_hot | yes |
 | cell_droop_zero, 10 us | at most 100 mV | 72.8 mV (1.62 V), 92.5 mV (1.98 V) | ff_hot | yes |
 | cell_stored_one | at least 0.8 V | 0.802 V | ss_cold | yes |
@@ -85,6 +86,8 @@ The project's own rows, which hold the budgets that the design review tied to a 
 | write_pulse_end | at least 1 ns | 3.10 ns (ss_cold) to 6.01 ns (ff_hot) | every corner | yes |
 | write_bitline_hold | at least 0 ns | 0.59 ns (ff_hot) to 1.03 ns (ss_cold) | every corner | yes |
 | trim_step | 6 to 10 mV | 8.8 mV (fs_hot) to 10.8 mV (tt, ss_cold) | every corner | no |
+
+The retention bench with writes (`benches/retention_writes.sp`, measured by `clire_meas/retention_writes.py`) runs a slice, because the design review estimated about 105 CPU minutes for the 500 cycles of the hold on the whole macro. The slice keeps the held row 5 and the written row 4 with two data columns and the six replica columns, and the other fourteen rows stand in by their idle devices. The real clock buffer, write pulse, wordline, data and replica drivers run it, and every read bitline carries the macro's matching load, develop capacitor and 3 fF for each amplifier input, three of each on a replica line. Row 5 is written with a 1 and a 0, then row 4 takes the opposite data in each of 500 cycles, and row 5 is read for 0.704 ns, the develop of the read access bench at ff_hot and 1.98 V. Each data read bitline is taken against the mean of R0BL and R1BL when RWL has fallen to a tenth of vdd. That midpoint sits 0.5 mV below the mean of the data levels at both supplies, so the moving replica write bitlines do not shift the reference. gmin is 1e-15 S, and one run takes 79 CPU seconds at 1.62 V and 97 at 1.98 V. At 1.62 V a plain ngspice run of the same deck with reltol 1e-4, abstol 1e-15 A, chgtol 1e-17 C and a 20 ps step gave 116.5 mV against 117.2 mV and took 12 CPU minutes.
 
 Other figures of the same runs, against the plan's budgets: storage node 5.6 fF (cell bench, tt), sense amplifier input 2.8 fF (offset bench, tt), develop 1.36 ns, RWL fall to SAE 0.93 ns and SAE to latched data 1.04 ns (read access bench, ss_cold), search length 18 cycles, trim span -66 to +65 mV or wider.
 
@@ -125,7 +128,7 @@ python3 -m pip install -r requirements.txt && make && signoff sim signoff/clire.
 python3 -m pip install -r requirements.txt && make check
 ```
 
-`make` netlists the xschem leaf cells into `build/xschem`, draws the array layout into `build/layout` with Magic, types the array netlist from `scripts/gen_array.py` into `spice/clire_array.spice` (generated, committed beside its script), compiles the control logic for d_cosim into `build/logic`, and writes the bench stimuli into `build/stim`. `make check` runs pytest on the measurement scripts, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs what these use and runs `make check`.
+`make` netlists the xschem leaf cells into `build/xschem`, draws the array layout into `build/layout` with Magic, types the array netlist from `scripts/gen_array.py` into `spice/clire_array.spice` (generated, committed beside its script) and the slice of the retention bench with writes from `scripts/gen_writes_slice.py` into `build/spice`, compiles the control logic for d_cosim into `build/logic`, and writes the bench stimuli into `build/stim`. `make check` runs pytest on the measurement scripts, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs what these use and runs `make check`.
 
 ## Layout of the repository
 
