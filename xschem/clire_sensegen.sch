@@ -86,12 +86,12 @@ C {devices/lab_pin.sym} 980 50 0 0 {name=l126 lab=VSS}
 C {devices/lab_pin.sym} 980 20 0 0 {name=l127 lab=VSS}
 T {isolation: 32 switch gates} 1100 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1120 -100 0 0 {name=MPI1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 -100 0 0 {name=l128 lab=SHARE}
+C {devices/lab_pin.sym} 1100 -100 0 0 {name=l128 lab=x2}
 C {devices/lab_pin.sym} 1140 -130 0 0 {name=l129 lab=VDD}
 C {devices/lab_pin.sym} 1140 -70 0 0 {name=l130 lab=ISO_N}
 C {devices/lab_pin.sym} 1140 -100 0 0 {name=l131 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 20 0 0 {name=MNI1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 20 0 0 {name=l132 lab=SHARE}
+C {devices/lab_pin.sym} 1100 20 0 0 {name=l132 lab=x2}
 C {devices/lab_pin.sym} 1140 -10 0 0 {name=l133 lab=ISO_N}
 C {devices/lab_pin.sym} 1140 50 0 0 {name=l134 lab=VSS}
 C {devices/lab_pin.sym} 1140 20 0 0 {name=l135 lab=VSS}
@@ -157,3 +157,24 @@ C {devices/lab_pin.sym} 620 420 0 0 {name=l180 lab=SAEB}
 C {devices/lab_pin.sym} 660 390 0 0 {name=l181 lab=SAE}
 C {devices/lab_pin.sym} 660 450 0 0 {name=l182 lab=VSS}
 C {devices/lab_pin.sym} 660 420 0 0 {name=l183 lab=VSS}
+T {settle: two long stages hold the isolation off until the halves have shared} 1100 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 500 0 0 {name=MPX1 L=0.45 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 500 0 0 {name=lxMPX11 lab=SHARE}
+C {devices/lab_pin.sym} 1140 470 0 0 {name=lxMPX12 lab=VDD}
+C {devices/lab_pin.sym} 1140 530 0 0 {name=lxMPX13 lab=x1}
+C {devices/lab_pin.sym} 1140 500 0 0 {name=lxMPX14 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 620 0 0 {name=MNX1 L=0.45 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 620 0 0 {name=lxMNX11 lab=SHARE}
+C {devices/lab_pin.sym} 1140 590 0 0 {name=lxMNX12 lab=x1}
+C {devices/lab_pin.sym} 1140 650 0 0 {name=lxMNX13 lab=VSS}
+C {devices/lab_pin.sym} 1140 620 0 0 {name=lxMNX14 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 500 0 0 {name=MPX2 L=0.45 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 500 0 0 {name=lxMPX21 lab=x1}
+C {devices/lab_pin.sym} 1300 470 0 0 {name=lxMPX22 lab=VDD}
+C {devices/lab_pin.sym} 1300 530 0 0 {name=lxMPX23 lab=x2}
+C {devices/lab_pin.sym} 1300 500 0 0 {name=lxMPX24 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 620 0 0 {name=MNX2 L=0.45 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 620 0 0 {name=lxMNX21 lab=x1}
+C {devices/lab_pin.sym} 1300 590 0 0 {name=lxMNX22 lab=x2}
+C {devices/lab_pin.sym} 1300 650 0 0 {name=lxMNX23 lab=VSS}
+C {devices/lab_pin.sym} 1300 620 0 0 {name=lxMNX24 lab=VSS}
