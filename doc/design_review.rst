@@ -55,8 +55,8 @@ First review
    * - DR8
      - moderate
      - An 8 mV step on about 90 fF needs 0.4 fF, less than the kit's smallest capacitor (0.78 fF).
-     - The unit is built from the kit's 0.78 fF VPP capacitor and the builder states how. In the first cut the halves came out near 60 fF each, because every half carries eight amplifier inputs, so one 0.78 fF capacitor switched across vdd gives the step. The half step is two in series.
-     - Trim bench prints step and span at every corner (project row trim_step, 6 to 10 mV). Open: 10.8 mV at tt and ss_cold, 10.0 at ff_hot, 10.4 at sf_cold and 8.8 at fs_hot. The span is -66 to +65 mV or wider at every corner.
+     - The unit is six 0.78 fF VPP capacitors in parallel in series with a seventh, about 0.61 fF switched across vdd, because the halves came out near 65 fF each. The node between them is reset to the rail that its plate moves away from. The half step is a unit with three of its six plate capacitors held on vdd.
+     - Trim bench at every corner (project row trim_step, 6 to 10 mV) and reference generator bench (rows refgen_step, refgen_span, refgen_half_step). Met: 7.58 mV (fs_hot) to 9.24 mV (ss_cold) in the macro, span -62 to +52 mV at fs_hot and wider elsewhere, half step 0.498 to 0.504 of a step.
    * - DR9
      - moderate
      - A sign-only successive approximation ends on the last code on one side of the threshold, and averaging two such codes keeps the bias.

@@ -70,7 +70,7 @@ Every figure is from the schematic with estimated wire loads, since no block is 
 | reference_error_untrimmed (printed) | none | 17.9 to 20.5 mV | tt | same | |
 | latch_offset_sigma (printed) | none | 11.5 mV | tt | `signoff sim ... offset --corner tt --samples 30` | |
 | trim_settle | at most 64 cycles | 16 (ss_cold) to 18 | every corner | `signoff sim ... trim`, one run a corner | yes |
-| trim_code | at most 1 code | 0 (ss_cold), 1 (fs_hot), 2 (tt, ff_hot), 5 (sf_cold) | every corner | same | no |
+| trim_code | at most 1 code | 0 (tt, ss_cold, fs_hot), 2 (ff_hot), 4 (sf_cold) | every corner | same | no |
 | power | at most 0.6 mW | 0.156 mW | tt | `signoff sim ... power --corner tt` | yes |
 
 The project's own rows, which hold the budgets that the design review tied to a failing case:
@@ -80,13 +80,18 @@ The project's own rows, which hold the budgets that the design review tied to a 
 | cell_droop_one, 10 us | at most 100 mV | 3.4 mV (1.62 V), 4.2 mV (1.98 V) | ff_hot | yes |
 | cell_droop_zero, 10 us | at most 100 mV | 72.8 mV (1.62 V), 92.5 mV (1.98 V) | ff_hot | yes |
 | cell_stored_one | at least 0.8 V | 0.802 V | ss_cold | yes |
-| half_ratio | 2.94 to 3.06 | 2.96 (ff_hot) to 3.01 (ss_cold) | every corner | yes |
+| half_ratio | 2.94 to 3.06 | 3.007 (ff_hot) to 3.029 (ss_cold) | tt, ss_cold, ff_hot | yes |
 | develop_swing | 250 to 400 mV | 287 mV | ss_cold | yes |
 | write_pulse_end | at least 1 ns | 3.10 ns (ss_cold) to 6.01 ns (ff_hot) | every corner | yes |
 | write_bitline_hold | at least 0 ns | 0.59 ns (ff_hot) to 1.03 ns (ss_cold) | every corner | yes |
-| trim_step | 6 to 10 mV | 8.8 mV (fs_hot) to 10.8 mV (tt, ss_cold) | every corner | no |
+| trim_step | 6 to 10 mV | 7.58 mV (fs_hot) to 9.24 mV (ss_cold) | every corner | yes |
+| refgen_step | 6 to 10 mV | 7.71 mV (fs_hot) to 8.60 mV (tt) | every corner | yes |
+| refgen_span | at least 50 mV | 53.2 mV (fs_hot) to 59.7 mV (tt) | every corner | yes |
+| refgen_half_step | 0.4 to 0.6 | 0.498 (sf_cold) to 0.504 (fs_hot) | every corner | yes |
+| refgen_share_spread | at most 1.5 mV | 0.47 mV (sf_cold) to 1.00 mV (ff_hot) | every corner | yes |
+| refgen_settle | at most 1 mV | 0.0003 mV (ff_hot) to 2.45 mV (ss_cold), 1.06 mV at sf_cold | every corner | no |
 
-Other figures of the same runs, against the plan's budgets: storage node 5.6 fF (cell bench, tt), sense amplifier input 2.8 fF (offset bench, tt), develop 1.36 ns, RWL fall to SAE 0.93 ns and SAE to latched data 1.04 ns (read access bench, ss_cold), search length 18 cycles, trim span -66 to +65 mV or wider.
+Other figures of the same runs, against the plan's budgets: storage node 5.6 fF (cell bench, tt), sense amplifier input 2.8 fF (offset bench, tt), develop 1.36 ns, RWL fall to SAE 0.93 ns and SAE to latched data 1.04 ns (read access bench, ss_cold), search length 18 cycles, trim span -62 to +52 mV (fs_hot) or wider. The trim, half_ratio and refgen figures are from runs after the reference generator was reworked: `signoff sim ... trim`, one run a corner, `signoff sim ... cell --corner tt,ss_cold,ff_hot` and `signoff sim ... refgen` at every corner, whose 65 fF halves are a mim capacitor with the refgen's own load and a precharge and develop device.
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending` with their figures.
 
