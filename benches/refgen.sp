@@ -73,20 +73,27 @@ xdevelop_b_p develop_b_n develop_b_p vdd 0 clire_inv
 xdut ref_a ref_b share share_n t0 t1 t2 t3 cal ckb vdd 0 clire_refgen
 
 * halves: the replicas' three precharge pfets as one, a transmission gate that develops the half to
-* swing below vdd, and a mim capacitor for the rest of a 65 fF half (replica columns, amplifier inputs,
-* wire). The gate's two devices cancel most of each other's kick when it opens.
+* swing below vdd, a mim capacitor for the rest of a 65 fF half (replica columns, amplifier inputs,
+* wire) and the three develop loads that the macro puts on each half. The gate's two devices cancel
+* most of each other's kick when it opens.
 vlow_a low_a_s 0 {vdd-swing}
 rlow_a low_a_s low_a 1k
 vlow_b low_b_s 0 {vdd-swing}
 rlow_b low_b_s low_b 1k
 xprecharge_a ref_a pch_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 mult=1
-xdevelop_pa ref_a develop_a_n low_a vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
-xdevelop_na ref_a develop_a_p low_a 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
+xdevelop_pa ref_a develop_a_n low_a vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
+xdevelop_na ref_a develop_a_p low_a 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
 xload_a ref_a 0 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 mult=1
+xdevelopa0 ref_a 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelopa1 ref_a 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelopa2 ref_a 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
 xprecharge_b ref_b pch_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 mult=1
-xdevelop_pb ref_b develop_b_n low_b vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
-xdevelop_nb ref_b develop_b_p low_b 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
+xdevelop_pb ref_b develop_b_n low_b vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
+xdevelop_nb ref_b develop_b_p low_b 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
 xload_b ref_b 0 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 mult=1
+xdevelopb0 ref_b 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelopb1 ref_b 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelopb2 ref_b 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
 
 .control
 set num_threads=1

@@ -15,9 +15,11 @@ DEVELOP_START = 5.3e-9
 DEVELOP_END = 7.5e-9
 SWING = 0.4
 
-# the halves are taken as the develop ends, REF once the share and the plates have settled
-SETTLE_AFTER = 0.3e-9
-SAMPLE_AFTER = 0.6e-9
+# the halves are taken as the develop ends, REF once the share and the plates have settled.
+# The macro isolates its amplifiers 0.76 ns after the share closes at ss_cold, so the halves
+# must have met 0.7 ns after it.
+SETTLE_AFTER = 0.7e-9
+SAMPLE_AFTER = 1.0e-9
 
 # a half must start the share within this of its intended level, or the bench did not develop it
 LEVEL_TOLERANCE = 0.025
