@@ -12,26 +12,29 @@ C {devices/opin.sym} -160 -600 0 0 {name=p5 lab=Q}
 C {devices/opin.sym} -100 -600 0 0 {name=p6 lab=QB}
 C {devices/iopin.sym} -40 -600 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} 20 -600 0 0 {name=p8 lab=VSS}
-T {matched input isolation, opened before sae so that the kick stays on the gates
-minimum width, since a wider switch kicks both gates harder when iso rises and adds input load} -400 -520 0 0 0.2 0.2 {}
+T {matched input isolation, opened before sae so that the latch kick stays on the gates.
+minimum size: every 0.42 um of switch adds about 1.1 ff of input, which the half ratio cannot take.
+the gates come from a local buffer, so that both switches open within a few tens of ps.
+with the slow global iso edge they stayed on while eight switches dumped charge on the ref half,
+and each ref input followed its half up by 10 to 20 mV more than its bitline input} -400 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -400 0 0 {name=MIP L=0.15 W=0.42 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 model=pfet_01v8 nf=1 mult=1 nrd=0 nrs=0 sa=0 sb=0 sd=0 spiceprefix=X}
-C {devices/lab_pin.sym} -320 -400 0 0 {name=l9 lab=ISO}
+C {devices/lab_pin.sym} -320 -400 0 0 {name=l9 lab=ISOL}
 C {devices/lab_pin.sym} -280 -370 0 0 {name=l10 lab=GP}
 C {devices/lab_pin.sym} -280 -430 0 0 {name=l11 lab=RBL}
 C {devices/lab_pin.sym} -280 -400 0 0 {name=l12 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -400 0 0 {name=MIN L=0.15 W=0.42 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 model=pfet_01v8 nf=1 mult=1 nrd=0 nrs=0 sa=0 sb=0 sd=0 spiceprefix=X}
-C {devices/lab_pin.sym} -120 -400 0 0 {name=l13 lab=ISO}
+C {devices/lab_pin.sym} -120 -400 0 0 {name=l13 lab=ISOL}
 C {devices/lab_pin.sym} -80 -370 0 0 {name=l14 lab=GN}
 C {devices/lab_pin.sym} -80 -430 0 0 {name=l15 lab=REF}
 C {devices/lab_pin.sym} -80 -400 0 0 {name=l16 lab=VDD}
-T {input pair 1.68 x 0.35: the kit scales its vt mismatch up steeply below this area,
-and the input stays under 3 ff} -400 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -250 0 0 {name=M1 L=0.35 W=1.68 ad=0.4872 pd=3.94 as=0.4872 ps=3.94 model=nfet_01v8 nf=1 mult=1 nrd=0 nrs=0 sa=0 sb=0 sd=0 spiceprefix=X}
+T {input pair 1.0 x 0.59: the same area as 1.68 x 0.35 for the same offset,
+with less gate overlap, so less input load and less drag from x1 and x2} -400 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -250 0 0 {name=M1 L=0.59 W=1.0 ad=0.29 pd=2.58 as=0.29 ps=2.58 model=nfet_01v8 nf=1 mult=1 nrd=0 nrs=0 sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} -320 -250 0 0 {name=l17 lab=GP}
 C {devices/lab_pin.sym} -280 -280 0 0 {name=l18 lab=X1}
 C {devices/lab_pin.sym} -280 -220 0 0 {name=l19 lab=TAIL}
 C {devices/lab_pin.sym} -280 -250 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -100 -250 0 0 {name=M2 L=0.35 W=1.68 ad=0.4872 pd=3.94 as=0.4872 ps=3.94 model=nfet_01v8 nf=1 mult=1 nrd=0 nrs=0 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -100 -250 0 0 {name=M2 L=0.59 W=1.0 ad=0.29 pd=2.58 as=0.29 ps=2.58 model=nfet_01v8 nf=1 mult=1 nrd=0 nrs=0 sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} -120 -250 0 0 {name=l21 lab=GN}
 C {devices/lab_pin.sym} -80 -280 0 0 {name=l22 lab=X2}
 C {devices/lab_pin.sym} -80 -220 0 0 {name=l23 lab=TAIL}
@@ -128,3 +131,45 @@ C {devices/lab_pin.sym} 1030 -150 0 0 {name=l89 lab=OUTN}
 C {devices/lab_pin.sym} 1070 -180 0 0 {name=l90 lab=n1}
 C {devices/lab_pin.sym} 1070 -120 0 0 {name=l91 lab=VSS}
 C {devices/lab_pin.sym} 1070 -150 0 0 {name=l92 lab=VSS}
+T {local isolation buffer: a weak first stage keeps the iso load near one gate,
+the second drives only the two switch gates} -400 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 250 0 0 {name=MB1P L=0.15 W=0.42 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 model=pfet_01v8 nf=1 mult=1 nrd=0 nrs=0 sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} -320 250 0 0 {name=l200 lab=ISO}
+C {devices/lab_pin.sym} -280 280 0 0 {name=l201 lab=ISOB}
+C {devices/lab_pin.sym} -280 220 0 0 {name=l202 lab=VDD}
+C {devices/lab_pin.sym} -280 250 0 0 {name=l203 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -300 370 0 0 {name=MB1N L=0.15 W=0.42 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 model=nfet_01v8 nf=1 mult=1 nrd=0 nrs=0 sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} -320 370 0 0 {name=l204 lab=ISO}
+C {devices/lab_pin.sym} -280 340 0 0 {name=l205 lab=ISOB}
+C {devices/lab_pin.sym} -280 400 0 0 {name=l206 lab=VSS}
+C {devices/lab_pin.sym} -280 370 0 0 {name=l207 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -140 250 0 0 {name=MB2P L=0.15 W=0.84 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 model=pfet_01v8 nf=1 mult=1 nrd=0 nrs=0 sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} -160 250 0 0 {name=l208 lab=ISOB}
+C {devices/lab_pin.sym} -120 280 0 0 {name=l209 lab=ISOL}
+C {devices/lab_pin.sym} -120 220 0 0 {name=l210 lab=VDD}
+C {devices/lab_pin.sym} -120 250 0 0 {name=l211 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -140 370 0 0 {name=MB2N L=0.15 W=0.42 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 model=nfet_01v8 nf=1 mult=1 nrd=0 nrs=0 sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} -160 370 0 0 {name=l212 lab=ISOB}
+C {devices/lab_pin.sym} -120 340 0 0 {name=l213 lab=ISOL}
+C {devices/lab_pin.sym} -120 400 0 0 {name=l214 lab=VSS}
+C {devices/lab_pin.sym} -120 370 0 0 {name=l215 lab=VSS}
+T {sae boost: 0.39 ff from sae to each isolated gate, two kit vpp units in series.
+when the tail falls the floating gates lose their overdrive; at 1.2 V and ss_cold the first cut
+never decided. the rising sae lifts both gates alike, for 0.4 ff more input load.
+the node between each pair floats, which leaves the series value linear} -400 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/vpp_cap.sym} -300 600 0 0 {name=CBP1 model=cap_vpp_01p8x01p8_m1m2_noshield spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -300 570 0 0 {name=l216 lab=SAE}
+C {devices/lab_pin.sym} -300 630 0 0 {name=l217 lab=BP}
+C {devices/lab_pin.sym} -320 610 0 0 {name=l218 lab=VSS}
+C {sky130_fd_pr/vpp_cap.sym} -300 720 0 0 {name=CBP2 model=cap_vpp_01p8x01p8_m1m2_noshield spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -300 690 0 0 {name=l219 lab=BP}
+C {devices/lab_pin.sym} -300 750 0 0 {name=l220 lab=GP}
+C {devices/lab_pin.sym} -320 730 0 0 {name=l221 lab=VSS}
+C {sky130_fd_pr/vpp_cap.sym} -140 600 0 0 {name=CBN1 model=cap_vpp_01p8x01p8_m1m2_noshield spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -140 570 0 0 {name=l222 lab=SAE}
+C {devices/lab_pin.sym} -140 630 0 0 {name=l223 lab=BN}
+C {devices/lab_pin.sym} -160 610 0 0 {name=l224 lab=VSS}
+C {sky130_fd_pr/vpp_cap.sym} -140 720 0 0 {name=CBN2 model=cap_vpp_01p8x01p8_m1m2_noshield spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -140 690 0 0 {name=l225 lab=BN}
+C {devices/lab_pin.sym} -140 750 0 0 {name=l226 lab=GN}
+C {devices/lab_pin.sym} -160 730 0 0 {name=l227 lab=VSS}
