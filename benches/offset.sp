@@ -1,59 +1,130 @@
-CLIRE sense amplifier offset, a staircase of 1 mV steps on RBL against REF
+CLIRE sense amplifier offset, staircases of 1 mV steps on RBL against REF at three common levels
 
 * slot timing, mirrored by clire_meas/offset.py
-.param period=4n tedge=100p tiso=1.5n tsae=1.7n tsaeoff=3.2n tisooff=3.4n
-* reference level between a fresh 0 and 1 on the read bitline, 1.55 V at tt
-.param vcommon={vdd-0.25}
+.param period=5n slots=84
+* common levels: the top, a fresh 1 on a read bitline, and the lowest fresh 1 of any corner
+.param level_vdd={vdd} level_fresh={vdd-0.35} level_low=1.2
+* A data bitline and a REF half with their amplifier inputs, 21.1 fF and 62.7 fF in the cell
+* bench at tt. Eight amplifiers share a half and their switches open together, so this
+* amplifier's REF input sees an eighth of the half.
+.param c_bitline=21f c_half=63f c_input=2.9f
+* ISO and SAE pins of one amplifier, from the charge of a full step at tt
+.param c_iso_pin=1.1f c_sae_pin=5.5f c_sae_wire=20f
 
 vsupply vdd 0 {vdd}
 
-* read bitline, pwl typed by python3 -m clire_meas.offset --pwl
+* read bitline and reference, pwl typed by python3 -m clire_meas.offset --pwl
 vrbl rbl_s 0 pwl(
-+ 0n {vcommon-0.050} 1n {vcommon-0.050} 1.1n {vcommon+0.050} 4n {vcommon+0.050} 4.1n {vcommon+0.100} 8n {vcommon+0.100}
-+ 8.1n {vcommon-0.005} 12n {vcommon-0.005} 12.1n {vcommon+0.005} 16n {vcommon+0.005} 16.1n {vcommon-0.040} 20n {vcommon-0.040}
-+ 20.1n {vcommon-0.039} 24n {vcommon-0.039} 24.1n {vcommon-0.038} 28n {vcommon-0.038} 28.1n {vcommon-0.037} 32n {vcommon-0.037}
-+ 32.1n {vcommon-0.036} 36n {vcommon-0.036} 36.1n {vcommon-0.035} 40n {vcommon-0.035} 40.1n {vcommon-0.034} 44n {vcommon-0.034}
-+ 44.1n {vcommon-0.033} 48n {vcommon-0.033} 48.1n {vcommon-0.032} 52n {vcommon-0.032} 52.1n {vcommon-0.031} 56n {vcommon-0.031}
-+ 56.1n {vcommon-0.030} 60n {vcommon-0.030} 60.1n {vcommon-0.029} 64n {vcommon-0.029} 64.1n {vcommon-0.028} 68n {vcommon-0.028}
-+ 68.1n {vcommon-0.027} 72n {vcommon-0.027} 72.1n {vcommon-0.026} 76n {vcommon-0.026} 76.1n {vcommon-0.025} 80n {vcommon-0.025}
-+ 80.1n {vcommon-0.024} 84n {vcommon-0.024} 84.1n {vcommon-0.023} 88n {vcommon-0.023} 88.1n {vcommon-0.022} 92n {vcommon-0.022}
-+ 92.1n {vcommon-0.021} 96n {vcommon-0.021} 96.1n {vcommon-0.020} 100n {vcommon-0.020} 100.1n {vcommon-0.019} 104n {vcommon-0.019}
-+ 104.1n {vcommon-0.018} 108n {vcommon-0.018} 108.1n {vcommon-0.017} 112n {vcommon-0.017} 112.1n {vcommon-0.016} 116n {vcommon-0.016}
-+ 116.1n {vcommon-0.015} 120n {vcommon-0.015} 120.1n {vcommon-0.014} 124n {vcommon-0.014} 124.1n {vcommon-0.013} 128n {vcommon-0.013}
-+ 128.1n {vcommon-0.012} 132n {vcommon-0.012} 132.1n {vcommon-0.011} 136n {vcommon-0.011} 136.1n {vcommon-0.010} 140n {vcommon-0.010}
-+ 140.1n {vcommon-0.009} 144n {vcommon-0.009} 144.1n {vcommon-0.008} 148n {vcommon-0.008} 148.1n {vcommon-0.007} 152n {vcommon-0.007}
-+ 152.1n {vcommon-0.006} 156n {vcommon-0.006} 156.1n {vcommon-0.005} 160n {vcommon-0.005} 160.1n {vcommon-0.004} 164n {vcommon-0.004}
-+ 164.1n {vcommon-0.003} 168n {vcommon-0.003} 168.1n {vcommon-0.002} 172n {vcommon-0.002} 172.1n {vcommon-0.001} 176n {vcommon-0.001}
-+ 176.1n {vcommon+0.000} 180n {vcommon+0.000} 180.1n {vcommon+0.001} 184n {vcommon+0.001} 184.1n {vcommon+0.002} 188n {vcommon+0.002}
-+ 188.1n {vcommon+0.003} 192n {vcommon+0.003} 192.1n {vcommon+0.004} 196n {vcommon+0.004} 196.1n {vcommon+0.005} 200n {vcommon+0.005}
-+ 200.1n {vcommon+0.006} 204n {vcommon+0.006} 204.1n {vcommon+0.007} 208n {vcommon+0.007} 208.1n {vcommon+0.008} 212n {vcommon+0.008}
-+ 212.1n {vcommon+0.009} 216n {vcommon+0.009} 216.1n {vcommon+0.010} 220n {vcommon+0.010} 220.1n {vcommon+0.011} 224n {vcommon+0.011}
-+ 224.1n {vcommon+0.012} 228n {vcommon+0.012} 228.1n {vcommon+0.013} 232n {vcommon+0.013} 232.1n {vcommon+0.014} 236n {vcommon+0.014}
-+ 236.1n {vcommon+0.015} 240n {vcommon+0.015} 240.1n {vcommon+0.016} 244n {vcommon+0.016} 244.1n {vcommon+0.017} 248n {vcommon+0.017}
-+ 248.1n {vcommon+0.018} 252n {vcommon+0.018} 252.1n {vcommon+0.019} 256n {vcommon+0.019} 256.1n {vcommon+0.020} 260n {vcommon+0.020}
-+ 260.1n {vcommon+0.021} 264n {vcommon+0.021} 264.1n {vcommon+0.022} 268n {vcommon+0.022} 268.1n {vcommon+0.023} 272n {vcommon+0.023}
-+ 272.1n {vcommon+0.024} 276n {vcommon+0.024} 276.1n {vcommon+0.025} 280n {vcommon+0.025} 280.1n {vcommon+0.026} 284n {vcommon+0.026}
-+ 284.1n {vcommon+0.027} 288n {vcommon+0.027} 288.1n {vcommon+0.028} 292n {vcommon+0.028} 292.1n {vcommon+0.029} 296n {vcommon+0.029}
-+ 296.1n {vcommon+0.030} 300n {vcommon+0.030} 300.1n {vcommon+0.031} 304n {vcommon+0.031} 304.1n {vcommon+0.032} 308n {vcommon+0.032}
-+ 308.1n {vcommon+0.033} 312n {vcommon+0.033} 312.1n {vcommon+0.034} 316n {vcommon+0.034} 316.1n {vcommon+0.035} 320n {vcommon+0.035}
-+ 320.1n {vcommon+0.036} 324n {vcommon+0.036} 324.1n {vcommon+0.037} 328n {vcommon+0.037} 328.1n {vcommon+0.038} 332n {vcommon+0.038}
-+ 332.1n {vcommon+0.039} 336n {vcommon+0.039} 336.1n {vcommon+0.040}
++ 0n {level_vdd-0.100} 1n {level_vdd-0.100} 1.1n {level_vdd+0.000} 5n {level_vdd+0.000} 5.1n {level_vdd+0.100} 10n {level_vdd+0.100}
++ 10.1n {level_vdd-0.005} 15n {level_vdd-0.005} 15.1n {level_vdd+0.005} 20n {level_vdd+0.005} 20.1n {level_vdd-0.040} 25n {level_vdd-0.040}
++ 25.1n {level_vdd-0.039} 30n {level_vdd-0.039} 30.1n {level_vdd-0.038} 35n {level_vdd-0.038} 35.1n {level_vdd-0.037} 40n {level_vdd-0.037}
++ 40.1n {level_vdd-0.036} 45n {level_vdd-0.036} 45.1n {level_vdd-0.035} 50n {level_vdd-0.035} 50.1n {level_vdd-0.034} 55n {level_vdd-0.034}
++ 55.1n {level_vdd-0.033} 60n {level_vdd-0.033} 60.1n {level_vdd-0.032} 65n {level_vdd-0.032} 65.1n {level_vdd-0.031} 70n {level_vdd-0.031}
++ 70.1n {level_vdd-0.030} 75n {level_vdd-0.030} 75.1n {level_vdd-0.029} 80n {level_vdd-0.029} 80.1n {level_vdd-0.028} 85n {level_vdd-0.028}
++ 85.1n {level_vdd-0.027} 90n {level_vdd-0.027} 90.1n {level_vdd-0.026} 95n {level_vdd-0.026} 95.1n {level_vdd-0.025} 100n {level_vdd-0.025}
++ 100.1n {level_vdd-0.024} 105n {level_vdd-0.024} 105.1n {level_vdd-0.023} 110n {level_vdd-0.023} 110.1n {level_vdd-0.022} 115n {level_vdd-0.022}
++ 115.1n {level_vdd-0.021} 120n {level_vdd-0.021} 120.1n {level_vdd-0.020} 125n {level_vdd-0.020} 125.1n {level_vdd-0.019} 130n {level_vdd-0.019}
++ 130.1n {level_vdd-0.018} 135n {level_vdd-0.018} 135.1n {level_vdd-0.017} 140n {level_vdd-0.017} 140.1n {level_vdd-0.016} 145n {level_vdd-0.016}
++ 145.1n {level_vdd-0.015} 150n {level_vdd-0.015} 150.1n {level_vdd-0.014} 155n {level_vdd-0.014} 155.1n {level_vdd-0.013} 160n {level_vdd-0.013}
++ 160.1n {level_vdd-0.012} 165n {level_vdd-0.012} 165.1n {level_vdd-0.011} 170n {level_vdd-0.011} 170.1n {level_vdd-0.010} 175n {level_vdd-0.010}
++ 175.1n {level_vdd-0.009} 180n {level_vdd-0.009} 180.1n {level_vdd-0.008} 185n {level_vdd-0.008} 185.1n {level_vdd-0.007} 190n {level_vdd-0.007}
++ 190.1n {level_vdd-0.006} 195n {level_vdd-0.006} 195.1n {level_vdd-0.005} 200n {level_vdd-0.005} 200.1n {level_vdd-0.004} 205n {level_vdd-0.004}
++ 205.1n {level_vdd-0.003} 210n {level_vdd-0.003} 210.1n {level_vdd-0.002} 215n {level_vdd-0.002} 215.1n {level_vdd-0.001} 220n {level_vdd-0.001}
++ 220.1n {level_vdd+0.000} 225n {level_vdd+0.000} 225.1n {level_vdd+0.001} 230n {level_vdd+0.001} 230.1n {level_vdd+0.002} 235n {level_vdd+0.002}
++ 235.1n {level_vdd+0.003} 240n {level_vdd+0.003} 240.1n {level_vdd+0.004} 245n {level_vdd+0.004} 245.1n {level_vdd+0.005} 250n {level_vdd+0.005}
++ 250.1n {level_vdd+0.006} 255n {level_vdd+0.006} 255.1n {level_vdd+0.007} 260n {level_vdd+0.007} 260.1n {level_vdd+0.008} 265n {level_vdd+0.008}
++ 265.1n {level_vdd+0.009} 270n {level_vdd+0.009} 270.1n {level_vdd+0.010} 275n {level_vdd+0.010} 275.1n {level_vdd+0.011} 280n {level_vdd+0.011}
++ 280.1n {level_vdd+0.012} 285n {level_vdd+0.012} 285.1n {level_vdd+0.013} 290n {level_vdd+0.013} 290.1n {level_vdd+0.014} 295n {level_vdd+0.014}
++ 295.1n {level_vdd+0.015} 300n {level_vdd+0.015} 300.1n {level_vdd+0.016} 305n {level_vdd+0.016} 305.1n {level_vdd+0.017} 310n {level_vdd+0.017}
++ 310.1n {level_vdd+0.018} 315n {level_vdd+0.018} 315.1n {level_vdd+0.019} 320n {level_vdd+0.019} 320.1n {level_vdd+0.020} 325n {level_vdd+0.020}
++ 325.1n {level_vdd+0.021} 330n {level_vdd+0.021} 330.1n {level_vdd+0.022} 335n {level_vdd+0.022} 335.1n {level_vdd+0.023} 340n {level_vdd+0.023}
++ 340.1n {level_vdd+0.024} 345n {level_vdd+0.024} 345.1n {level_vdd+0.025} 350n {level_vdd+0.025} 350.1n {level_vdd+0.026} 355n {level_vdd+0.026}
++ 355.1n {level_vdd+0.027} 360n {level_vdd+0.027} 360.1n {level_vdd+0.028} 365n {level_vdd+0.028} 365.1n {level_vdd+0.029} 370n {level_vdd+0.029}
++ 370.1n {level_vdd+0.030} 375n {level_vdd+0.030} 375.1n {level_vdd+0.031} 380n {level_vdd+0.031} 380.1n {level_vdd+0.032} 385n {level_vdd+0.032}
++ 385.1n {level_vdd+0.033} 390n {level_vdd+0.033} 390.1n {level_vdd+0.034} 395n {level_vdd+0.034} 395.1n {level_vdd+0.035} 400n {level_vdd+0.035}
++ 400.1n {level_vdd+0.036} 405n {level_vdd+0.036} 405.1n {level_vdd+0.037} 410n {level_vdd+0.037} 410.1n {level_vdd+0.038} 415n {level_vdd+0.038}
++ 415.1n {level_vdd+0.039} 420n {level_vdd+0.039} 420.1n {level_vdd+0.040} 425n {level_vdd+0.040} 425.1n {level_fresh+0.100} 430n {level_fresh+0.100}
++ 430.1n {level_fresh-0.005} 435n {level_fresh-0.005} 435.1n {level_fresh+0.005} 440n {level_fresh+0.005} 440.1n {level_fresh-0.040} 445n {level_fresh-0.040}
++ 445.1n {level_fresh-0.039} 450n {level_fresh-0.039} 450.1n {level_fresh-0.038} 455n {level_fresh-0.038} 455.1n {level_fresh-0.037} 460n {level_fresh-0.037}
++ 460.1n {level_fresh-0.036} 465n {level_fresh-0.036} 465.1n {level_fresh-0.035} 470n {level_fresh-0.035} 470.1n {level_fresh-0.034} 475n {level_fresh-0.034}
++ 475.1n {level_fresh-0.033} 480n {level_fresh-0.033} 480.1n {level_fresh-0.032} 485n {level_fresh-0.032} 485.1n {level_fresh-0.031} 490n {level_fresh-0.031}
++ 490.1n {level_fresh-0.030} 495n {level_fresh-0.030} 495.1n {level_fresh-0.029} 500n {level_fresh-0.029} 500.1n {level_fresh-0.028} 505n {level_fresh-0.028}
++ 505.1n {level_fresh-0.027} 510n {level_fresh-0.027} 510.1n {level_fresh-0.026} 515n {level_fresh-0.026} 515.1n {level_fresh-0.025} 520n {level_fresh-0.025}
++ 520.1n {level_fresh-0.024} 525n {level_fresh-0.024} 525.1n {level_fresh-0.023} 530n {level_fresh-0.023} 530.1n {level_fresh-0.022} 535n {level_fresh-0.022}
++ 535.1n {level_fresh-0.021} 540n {level_fresh-0.021} 540.1n {level_fresh-0.020} 545n {level_fresh-0.020} 545.1n {level_fresh-0.019} 550n {level_fresh-0.019}
++ 550.1n {level_fresh-0.018} 555n {level_fresh-0.018} 555.1n {level_fresh-0.017} 560n {level_fresh-0.017} 560.1n {level_fresh-0.016} 565n {level_fresh-0.016}
++ 565.1n {level_fresh-0.015} 570n {level_fresh-0.015} 570.1n {level_fresh-0.014} 575n {level_fresh-0.014} 575.1n {level_fresh-0.013} 580n {level_fresh-0.013}
++ 580.1n {level_fresh-0.012} 585n {level_fresh-0.012} 585.1n {level_fresh-0.011} 590n {level_fresh-0.011} 590.1n {level_fresh-0.010} 595n {level_fresh-0.010}
++ 595.1n {level_fresh-0.009} 600n {level_fresh-0.009} 600.1n {level_fresh-0.008} 605n {level_fresh-0.008} 605.1n {level_fresh-0.007} 610n {level_fresh-0.007}
++ 610.1n {level_fresh-0.006} 615n {level_fresh-0.006} 615.1n {level_fresh-0.005} 620n {level_fresh-0.005} 620.1n {level_fresh-0.004} 625n {level_fresh-0.004}
++ 625.1n {level_fresh-0.003} 630n {level_fresh-0.003} 630.1n {level_fresh-0.002} 635n {level_fresh-0.002} 635.1n {level_fresh-0.001} 640n {level_fresh-0.001}
++ 640.1n {level_fresh+0.000} 645n {level_fresh+0.000} 645.1n {level_fresh+0.001} 650n {level_fresh+0.001} 650.1n {level_fresh+0.002} 655n {level_fresh+0.002}
++ 655.1n {level_fresh+0.003} 660n {level_fresh+0.003} 660.1n {level_fresh+0.004} 665n {level_fresh+0.004} 665.1n {level_fresh+0.005} 670n {level_fresh+0.005}
++ 670.1n {level_fresh+0.006} 675n {level_fresh+0.006} 675.1n {level_fresh+0.007} 680n {level_fresh+0.007} 680.1n {level_fresh+0.008} 685n {level_fresh+0.008}
++ 685.1n {level_fresh+0.009} 690n {level_fresh+0.009} 690.1n {level_fresh+0.010} 695n {level_fresh+0.010} 695.1n {level_fresh+0.011} 700n {level_fresh+0.011}
++ 700.1n {level_fresh+0.012} 705n {level_fresh+0.012} 705.1n {level_fresh+0.013} 710n {level_fresh+0.013} 710.1n {level_fresh+0.014} 715n {level_fresh+0.014}
++ 715.1n {level_fresh+0.015} 720n {level_fresh+0.015} 720.1n {level_fresh+0.016} 725n {level_fresh+0.016} 725.1n {level_fresh+0.017} 730n {level_fresh+0.017}
++ 730.1n {level_fresh+0.018} 735n {level_fresh+0.018} 735.1n {level_fresh+0.019} 740n {level_fresh+0.019} 740.1n {level_fresh+0.020} 745n {level_fresh+0.020}
++ 745.1n {level_fresh+0.021} 750n {level_fresh+0.021} 750.1n {level_fresh+0.022} 755n {level_fresh+0.022} 755.1n {level_fresh+0.023} 760n {level_fresh+0.023}
++ 760.1n {level_fresh+0.024} 765n {level_fresh+0.024} 765.1n {level_fresh+0.025} 770n {level_fresh+0.025} 770.1n {level_fresh+0.026} 775n {level_fresh+0.026}
++ 775.1n {level_fresh+0.027} 780n {level_fresh+0.027} 780.1n {level_fresh+0.028} 785n {level_fresh+0.028} 785.1n {level_fresh+0.029} 790n {level_fresh+0.029}
++ 790.1n {level_fresh+0.030} 795n {level_fresh+0.030} 795.1n {level_fresh+0.031} 800n {level_fresh+0.031} 800.1n {level_fresh+0.032} 805n {level_fresh+0.032}
++ 805.1n {level_fresh+0.033} 810n {level_fresh+0.033} 810.1n {level_fresh+0.034} 815n {level_fresh+0.034} 815.1n {level_fresh+0.035} 820n {level_fresh+0.035}
++ 820.1n {level_fresh+0.036} 825n {level_fresh+0.036} 825.1n {level_fresh+0.037} 830n {level_fresh+0.037} 830.1n {level_fresh+0.038} 835n {level_fresh+0.038}
++ 835.1n {level_fresh+0.039} 840n {level_fresh+0.039} 840.1n {level_fresh+0.040} 845n {level_fresh+0.040} 845.1n {level_low+0.100} 850n {level_low+0.100}
++ 850.1n {level_low-0.005} 855n {level_low-0.005} 855.1n {level_low+0.005} 860n {level_low+0.005} 860.1n {level_low-0.040} 865n {level_low-0.040}
++ 865.1n {level_low-0.039} 870n {level_low-0.039} 870.1n {level_low-0.038} 875n {level_low-0.038} 875.1n {level_low-0.037} 880n {level_low-0.037}
++ 880.1n {level_low-0.036} 885n {level_low-0.036} 885.1n {level_low-0.035} 890n {level_low-0.035} 890.1n {level_low-0.034} 895n {level_low-0.034}
++ 895.1n {level_low-0.033} 900n {level_low-0.033} 900.1n {level_low-0.032} 905n {level_low-0.032} 905.1n {level_low-0.031} 910n {level_low-0.031}
++ 910.1n {level_low-0.030} 915n {level_low-0.030} 915.1n {level_low-0.029} 920n {level_low-0.029} 920.1n {level_low-0.028} 925n {level_low-0.028}
++ 925.1n {level_low-0.027} 930n {level_low-0.027} 930.1n {level_low-0.026} 935n {level_low-0.026} 935.1n {level_low-0.025} 940n {level_low-0.025}
++ 940.1n {level_low-0.024} 945n {level_low-0.024} 945.1n {level_low-0.023} 950n {level_low-0.023} 950.1n {level_low-0.022} 955n {level_low-0.022}
++ 955.1n {level_low-0.021} 960n {level_low-0.021} 960.1n {level_low-0.020} 965n {level_low-0.020} 965.1n {level_low-0.019} 970n {level_low-0.019}
++ 970.1n {level_low-0.018} 975n {level_low-0.018} 975.1n {level_low-0.017} 980n {level_low-0.017} 980.1n {level_low-0.016} 985n {level_low-0.016}
++ 985.1n {level_low-0.015} 990n {level_low-0.015} 990.1n {level_low-0.014} 995n {level_low-0.014} 995.1n {level_low-0.013} 1000n {level_low-0.013}
++ 1000.1n {level_low-0.012} 1005n {level_low-0.012} 1005.1n {level_low-0.011} 1010n {level_low-0.011} 1010.1n {level_low-0.010} 1015n {level_low-0.010}
++ 1015.1n {level_low-0.009} 1020n {level_low-0.009} 1020.1n {level_low-0.008} 1025n {level_low-0.008} 1025.1n {level_low-0.007} 1030n {level_low-0.007}
++ 1030.1n {level_low-0.006} 1035n {level_low-0.006} 1035.1n {level_low-0.005} 1040n {level_low-0.005} 1040.1n {level_low-0.004} 1045n {level_low-0.004}
++ 1045.1n {level_low-0.003} 1050n {level_low-0.003} 1050.1n {level_low-0.002} 1055n {level_low-0.002} 1055.1n {level_low-0.001} 1060n {level_low-0.001}
++ 1060.1n {level_low+0.000} 1065n {level_low+0.000} 1065.1n {level_low+0.001} 1070n {level_low+0.001} 1070.1n {level_low+0.002} 1075n {level_low+0.002}
++ 1075.1n {level_low+0.003} 1080n {level_low+0.003} 1080.1n {level_low+0.004} 1085n {level_low+0.004} 1085.1n {level_low+0.005} 1090n {level_low+0.005}
++ 1090.1n {level_low+0.006} 1095n {level_low+0.006} 1095.1n {level_low+0.007} 1100n {level_low+0.007} 1100.1n {level_low+0.008} 1105n {level_low+0.008}
++ 1105.1n {level_low+0.009} 1110n {level_low+0.009} 1110.1n {level_low+0.010} 1115n {level_low+0.010} 1115.1n {level_low+0.011} 1120n {level_low+0.011}
++ 1120.1n {level_low+0.012} 1125n {level_low+0.012} 1125.1n {level_low+0.013} 1130n {level_low+0.013} 1130.1n {level_low+0.014} 1135n {level_low+0.014}
++ 1135.1n {level_low+0.015} 1140n {level_low+0.015} 1140.1n {level_low+0.016} 1145n {level_low+0.016} 1145.1n {level_low+0.017} 1150n {level_low+0.017}
++ 1150.1n {level_low+0.018} 1155n {level_low+0.018} 1155.1n {level_low+0.019} 1160n {level_low+0.019} 1160.1n {level_low+0.020} 1165n {level_low+0.020}
++ 1165.1n {level_low+0.021} 1170n {level_low+0.021} 1170.1n {level_low+0.022} 1175n {level_low+0.022} 1175.1n {level_low+0.023} 1180n {level_low+0.023}
++ 1180.1n {level_low+0.024} 1185n {level_low+0.024} 1185.1n {level_low+0.025} 1190n {level_low+0.025} 1190.1n {level_low+0.026} 1195n {level_low+0.026}
++ 1195.1n {level_low+0.027} 1200n {level_low+0.027} 1200.1n {level_low+0.028} 1205n {level_low+0.028} 1205.1n {level_low+0.029} 1210n {level_low+0.029}
++ 1210.1n {level_low+0.030} 1215n {level_low+0.030} 1215.1n {level_low+0.031} 1220n {level_low+0.031} 1220.1n {level_low+0.032} 1225n {level_low+0.032}
++ 1225.1n {level_low+0.033} 1230n {level_low+0.033} 1230.1n {level_low+0.034} 1235n {level_low+0.034} 1235.1n {level_low+0.035} 1240n {level_low+0.035}
++ 1240.1n {level_low+0.036} 1245n {level_low+0.036} 1245.1n {level_low+0.037} 1250n {level_low+0.037} 1250.1n {level_low+0.038} 1255n {level_low+0.038}
++ 1255.1n {level_low+0.039} 1260n {level_low+0.039} 1260.1n {level_low+0.040}
 + )
-rrbl rbl_s rbl 1k
-crbl rbl 0 20f
+vref ref_s 0 pwl(
++ 0n {level_vdd} 425n {level_vdd} 425.1n {level_fresh} 845n {level_fresh} 845.1n {level_low}
++ )
 
-* reference half
-vref ref_s 0 {vcommon}
-rref ref_s ref 1k
-cref ref 0 60f
+* The array leaves both lines floating from the end of the develop to the next precharge, so
+* the drive is a conductance that falls to zero before isolation and returns after SAE.
+vdrive drive 0 pwl(0 1 1.85n 1 2.05n 0 4.85n 0 4.95n 1 {period} 1) r=0
+vmeter rbl_s rbl_m 0
+brbl rbl_m rbl i=v(rbl_m,rbl)*v(drive)/1k
+crbl rbl 0 {c_bitline-c_input}
+bref ref_s ref i=v(ref_s,ref)*v(drive)/1k
+cref ref 0 {c_half/8-c_input}
 
-* isolation and enable, inverted by their drivers, first decision in slot 1
-viso iso_s 0 pwl(0 {vdd} {tiso} {vdd} {tiso+tedge} 0 {tisooff} 0 {tisooff+tedge} {vdd} {period} {vdd}) td={period} r=0
-riso iso_s iso_a 1k
-xiso iso_a iso vdd 0 clire_inv
-vsae sae_s 0 pwl(0 {vdd} {tsae} {vdd} {tsae+tedge} 0 {tsaeoff} 0 {tsaeoff+tedge} {vdd} {period} {vdd}) td={period} r=0
-rsae sae_s sae_a 1k
-xsae sae_a sae vdd 0 clire_inv
+* share, isolation and enable from the macro's own timing, first decision in slot 1
+vckn ckn_s 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0 4.4n 0 4.5n {vdd} {period} {vdd}) td={period} r=0
+rckn ckn_s ckn_a 1k
+xckn ckn_a ckn vdd 0 clire_inv
+vdone done_s 0 pwl(0 {vdd} 2.1n {vdd} 2.2n 0 4.45n 0 4.55n {vdd} {period} {vdd}) td={period} r=0
+rdone done_s done_a 1k
+xdone done_a done vdd 0 clire_inv
+xtiming done ckn share share_n iso sae vdd 0 clire_sensegen
+* the other fifteen amplifiers and the SAE wire of the macro
+ciso iso 0 {15*c_iso_pin}
+csae sae 0 {15*c_sae_pin+c_sae_wire}
 
 xdut rbl ref iso sae q qb vdd 0 clire_sense
 
@@ -63,28 +134,21 @@ xlogic q q_b vdd 0 clire_inv
 cwq q 0 2f
 cwqb qb 0 2f
 
-* input capacitance from the charge of a 100 mV step on RBL with ISO low
+* input capacitance from the charge of a 100 mV step up to vdd on RBL in slot 0, with ISO low.
+* The load is largest at the top level.
 .meas tran cap_v0 find v(rbl) at=0.9n
-.meas tran cap_v1 find v(rbl) at=3.9n
-.meas tran cap_charge integ par('(v(rbl_s)-v(rbl))/1k') from=0.9n to=3.9n
-.meas tran input_cap_ff param='1e15*cap_charge/(cap_v1-cap_v0)-20'
-
-* enable to latched output, 5 mV each way from the opposite state. Under mismatch a 5 mV
-* decision can go the other way, so the bench lists these measures in may_fail.
-.meas tran sae_up2 when v(sae)='vdd/2' rise=1 from='2*period' to='3*period'
-.meas tran q_up2 when v(q)='vdd/2' rise=1 from='2*period+tsae' to='3*period'
-.meas tran sae_up3 when v(sae)='vdd/2' rise=1 from='3*period' to='4*period'
-.meas tran qb_up3 when v(qb)='vdd/2' rise=1 from='3*period+tsae' to='4*period'
-.meas tran sae_to_q_ns param='1e9*max(q_up2-sae_up2,qb_up3-sae_up3)'
+.meas tran cap_v1 find v(rbl) at=1.8n
+.meas tran cap_charge integ i(vmeter) from=0.9n to=1.8n
+.meas tran input_cap_ff param='1e15*(cap_charge/(cap_v1-cap_v0)-c_bitline+c_input)'
 
 .control
 set num_threads=1
-* pa_00 carries the par() expression of cap_charge
-save v(rbl) v(ref) v(iso) v(sae) v(q) v(qb) v(pa_00)
-tran 10p 341n
+save v(rbl) v(ref) v(iso) v(sae) v(q) v(qb) v(xdut.gp) v(xdut.gn) i(vmeter)
+* the next slot's SAE would rise just after the last read
+tran 10p 1267n
 set wr_singlescale
 set wr_vecnames
-wrdata offset.dat v(rbl) v(ref) v(iso) v(sae) v(q) v(qb)
+wrdata offset.dat v(rbl) v(ref) v(iso) v(sae) v(q) v(qb) v(xdut.gp) v(xdut.gn)
 quit
 .endc
 .end
