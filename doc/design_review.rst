@@ -105,3 +105,58 @@ Second review
      - A decision of the search must be latched, counted and registered within about 4 ns of the slow corner's amplifier outputs, and neither ngspice nor the flow would see a miss.
      - Each calibration read has two cycles to decide, so the amplifier outputs are sampled one full cycle after the read. The logic comment marks these paths as two-cycle paths for the flow.
      - Trim bench at every corner (rows trim_settle and trim_code). The flow, which must constrain these paths, is not built yet and is listed in ``signoff/pending``.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed against its own waveforms, with diagnostic copies of the macro at tt. Its findings and the runs that now cover them are below. Figures are from ``signoff sim`` of one bench, on the extracted array where the bench is a macro bench and on the schematic slice for the reference bench, with the tolerances of ``signoff/clire.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and state
+   * - FC1
+     - serious
+     - REF after the trim was worse than before it, and the mean of the halves rose about 13 mV while the share switch closed.
+     - Probes of the REF-side amplifier inputs and of each half's charge placed the rise in the share switch and its dummies (channel charge that depends on each half's level, and devices in two width bins) and in ISO's edge coupling through the isolation channels, not in the inputs, which returned as much charge as they took (see the design failures). The share switch and dummies are now one finger size with level compensation, the halves settle before isolation, and the error is taken on the amplifier inputs.
+     - Reference generator bench at every corner (rows refgen_share_spread and refgen_settle) and the reference bench. The diagnostic comparison with linear capacitors in place of the REF inputs is in the design failures.
+   * - FC2
+     - serious
+     - A fresh 1 swung 0.55 V at tt and the PMOS read-line switches lost their overdrive near 1.0 V at sf_cold.
+     - A wordline kill from the timing detector, develop loads that double every read line and three timing cells bound the swing, and the share switch is sized for the lowest level of any corner.
+     - Pattern bench at every corner (project rows develop_swing_low and develop_swing_high) and the offset bench at three common levels. The upper bound is missed at the fast corners and stands in ``signoff/pending``.
+   * - FC3
+     - serious
+     - REF was taken on the lines with the isolation switches still on, and their turn-off kicked each input by a level-dependent amount.
+     - The reference error and the margin are taken on the amplifier inputs as SAE begins to rise, referred to each bitline as the cells left it, with the midpoint of the halves after RWL has fallen and before the share. The isolation switches are driven by a local buffer in each amplifier, with SAE boost capacitors on both gates.
+     - ``clire_meas.reads`` for the reference, trim and retention benches, tested with unequal kicks of both signs. The offset bench holds the systematic offset at three levels (project rows sense_offset_vdd, sense_offset_fresh, sense_offset_low).
+   * - FC4
+     - serious
+     - The search rounded twice, once in each phase and again in the mean of the two codes.
+     - Each code bit is decided on a read of an all-0 row and a read of an all-1 row together, by the majority of 32 amplifier outputs, so the half step rounds once.
+     - Trim bench at every corner (rows trim_settle and trim_code) and the reference bench over 30 samples.
+   * - FC5
+     - serious
+     - CI took 58 minutes and 282 CPU minutes, beyond a 2-core machine's 120 minutes.
+     - xtrtol 3 (7 for the pattern bench), a 20 ns step ceiling through the retention holds, the sampled reference bench on a slice of three rows, and the cell bench split from the line capacitances.
+     - The CPU time of every bench run, recorded in the README.
+   * - FC6
+     - moderate
+     - The half-step node was clamped below ground by its reset nfet, so the half step was 0.18 to 0.26 of a step.
+     - The half step is a trim unit with half its plate capacitors on vdd, reset to vdd, the rail its plate moves away from.
+     - Reference generator bench at every corner (project row refgen_half_step, 0.4 to 0.6).
+   * - FC7
+     - moderate
+     - The halves were 10 mV apart when the isolation switches began to open.
+     - Two more long stages between the share and the isolation, and a share switch doubled with the halves.
+     - Trim bench at every corner (project row halves_apart, within 2 mV) and the reference generator bench (refgen_settle).
+   * - FC8
+     - moderate
+     - Kickback from sixteen amplifiers on the joined halves against one on each data bitline.
+     - The inputs stay isolated and the swing is bounded.
+     - Read access bench with 0x0001 and 0xFFFE at ss_cold and ff_hot (project row read_access_bits, 96 bits).

@@ -36,6 +36,18 @@ Offset sigma above 12 mV
 Sense amplifier fails at a low common mode (open)
    In the all-1 phase of the search both inputs of every amplifier sit near the level of a fresh 1, which is about 1.0 V at sf_cold. There every amplifier answered that REF was below the bitline while it was 36 to 93 mV above it, so the search climbed to code 11 where the sweep's best was 6 (trim bench, sf_cold). The offset bench with its common level moved to 1.05 V fails in the same way at tt and sf_cold. When SAE rises, the tail falls and pulls the isolated input gates down through their gate-source capacitance, so at a low common mode both input devices turn off before the latch has decided. With the isolation switches held on, the same amplifier resolves 5 mV at 1.05 V at sf_cold (1.38 ns from SAE to Q). The first cut keeps the isolation and its DR3 benefit, and the fix (more capacitance on the isolated gates, or a smaller develop swing at the fast-PMOS corners) is left open with trim_code in ``signoff/pending``.
 
+Fresh-1 swing varied 2.7 times across corners
+   The develop ended six gates after the timing bitline crossed its detector, and that loop (0.45 to 1.15 ns) ran while the data bitlines kept falling at 0.23 V/ns (ss_cold) to 1.23 V/ns (ff_hot). A fresh 1 swung 298 mV at fs_hot and 795 mV at ff_hot at latch enable (swing runs on the schematic slice, xtrtol 7). A kill nfet on every read wordline, driven by the detector's own wide pfet, cut the loop to 0.26 to 0.86 ns (487 to 593 mV with four timing cells, 281 to 593 mV with three). A develop load on every read line, a kit MIM capacitor that doubles the line, halves the slope against the same loop: three timing cells then give 259 to 463 mV. Four timing cells gave 207 to 382 mV, a low-threshold detector 231 to 492 mV, and a weak reset nfet in the detector changed nothing. The design keeps three timing cells, the kill and the develop loads. The upper bound is still missed at the fast corners (``signoff/pending``), because a develop that ends on a logic delay cannot follow a slope that changes five times across corners.
+
+Reference rose through the share (FC1)
+   Zero-volt probes on the sixteen REF-side amplifier inputs of the first cut (schematic slice, tt, xtrtol 7) showed where the 13 mV rise of the halves' mean came from. Through the share the REF_A inputs returned 5.87 fC to their half and the REF_B inputs took 5.83 fC from theirs, so the inputs added no net charge (0.04 fC), although they lagged their lines by up to 49 mV and 81 mV while the share switch closed. The mean of the lines was +11 mV 0.14 ns after the share closed, before ISO moved, from the share switch and its dummies: the dummy on the high half releases more channel charge than the one on the low half, and the 4.0 um switch and 2.0 um dummies sit in different width bins. It was +20 mV where the bench took REF (ISO at a tenth of vdd) and +57 mV once the isolation switches were off, because ISO's edge couples through the channels of all sixteen switches into both lines and inputs before they open. The first cut's reference bench therefore took part of that common kick as reference error, and the sampled inputs, not the lines, are what the amplifiers compare. The fixes are at those causes: the share switch and dummies are now one finger size with level compensation (the reference generator's rows hold the split and same-level shares within 0.67 mV of each other at every corner), the halves are settled before isolation, and the error is taken on the amplifier inputs at latch enable. The diagnostic comparison of the review, repeated on the reworked macro (schematic slice, tt, code 8, ``signoff sim ... reference --corner tt --samples 0`` on the macro and on a copy with the sixteen REF inputs on a fixed node and a linear 22.4 fF capacitor on each half in their place), puts the mean of the halves 3.05 mV above the midpoint as the isolation switches begin to open with the amplifiers' inputs and 1.42 mV above it with the linear capacitors, against 18.7 and 3.5 mV in the first cut. Dead ends recorded in the review of the first cut, each a diagnostic copy at tt: trim capacitors removed 20.2 mV, tail precharged to vdd 16.5 mV, minimum CMOS transmission gates for isolation 17.4 mV, eight timing cells 17.8 mV, the last two together 16.9 mV.
+
+Share not settled at isolation on the doubled halves
+   With the develop loads the halves are about 140 fF each, and the 4 um share switch left them 55 to 71 mV apart as the isolation switches began to open (reference bench, tt). The isolation now waits two more long stages after the share, and the share switch and its dummies are doubled with the halves. The halves are within 0.2 mV of each other at isolation at every corner.
+
+Share closed before the wordline fell
+   Taking two of the four long stages out of the share delay, once the kill had shortened the loop, let the share begin to close 30 ps before RWL crossed vdd/2 in a read that followed another read (reference bench, tt). The share delay keeps its four stages and the two settle stages were added after the share instead.
+
 Benches
 -------
 
@@ -50,3 +62,15 @@ Trim bench hung in a clone under a path with capitals
 
 Cell bench capacitance steps
    Charge integrals over 100 ps voltage steps were up to 14% off with a 50 ns step limit. The cell bench now uses 1 ns ramps and reltol 1e-4.
+
+Cell bench on the extracted array took over ten CPU minutes a point
+   The 20 us hold with gmin, abstol and chgtol far below their defaults ran on the extracted array and its 860 fF of wiring. The bench was split: the cell bench writes, holds and reads on the schematic slice, and the lines bench measures the read line capacitances and the half ratio on the extracted array in 25 ns.
+
+Retention bench stepped at 1 ns through its holds
+   A step ceiling of 1 ns made 20,000 steps of the two holds, 668 s of analysis at ff_hot and 1.62 V. With a 20 ns ceiling the same run took 216 s and gave 161.18 mV against 160.95 mV after 10 us and 149.94 against 151.60 mV after 20 us.
+
+Trim bench lost its supply
+   When the pin loads moved from macro.inc into loads.inc the trim bench, which copies macro.inc without its includes, lost the supply source and the pin loads, and ngspice found no subcircuit for the array, which is now a listed cell. The bench now appends loads.inc and lists the array among its cells, and a test checks both.
+
+XSPICE truncation tolerance
+   ngspice sets trtol to 1 for the whole circuit when XSPICE devices are present. On the reference bench at tt (schematic slice, one design state) the trimmed and untrimmed errors were 6.71 and 11.82 mV at that default (171 s), 7.45 and 11.89 mV with xtrtol 2 (146 s), 7.44 and 12.15 mV with xtrtol 3 (124 s), and 3.25 and 24.48 mV with xtrtol 7 (90 s), where steps of 0.3 to 0.65 ns crossed the wordline and share edges. xtrtol 3 is set for every bench, and the pattern bench, whose figures are bits and edges, sets 7 in its own control section.
