@@ -7,7 +7,7 @@ CROSSING_JOBS ?= 3
 crossings: all
 	@mkdir -p $(BUILD)/crossings
 	@status=0; \
-	for bench in offset refgen lines cell read_access; do \
+	for bench in offset refgen lines cell reference; do \
 	    signoff sim crossings/clire.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) \
 	        --out $(BUILD)/crossings/$$bench > $(BUILD)/crossings/$$bench.log 2>&1 || status=1; \
 	    grep "^$$bench " $(BUILD)/crossings/$$bench.log; \
