@@ -48,6 +48,36 @@ Share not settled at isolation on the doubled halves
 Share closed before the wordline fell
    Taking two of the four long stages out of the share delay, once the kill had shortened the loop, let the share begin to close 30 ps before RWL crossed vdd/2 in a read that followed another read (reference bench, tt). The share delay keeps its four stages and the two settle stages were added after the share instead.
 
+Trim step too large
+   One 0.78 fF capacitor on halves of about 65 fF gave 8.8 to 10.8 mV a code. The unit became six 0.78 fF capacitors in parallel in series with one onto the half, about 0.61 fF (7.6 to 9.2 mV in the trim bench before the develop loads). With the halves doubled by the develop loads the plate capacitors are tripled and the half-side one doubled, about 1.3 fF, for 6.1 to 7.7 mV in the macro's trim bench at every corner.
+
+Half step clamped below ground (FC6)
+   The half-step node, reset to vss, was driven below ground when its plate fell, and the reset nfet and its junction held it, so the half step was 0.15 to 0.20 of a step on the reference generator bench. The half step is now a trim unit with half its plate capacitors on vdd, reset to vdd, the rail its plate moves away from: 0.499 to 0.501 at every corner.
+
+Share dummies in another model bin
+   The 4.0 um share switch and its 2.0 um dummies fall in different width bins of the kit's models, so same-level shares were about 0.6 mV off. Every switch device is now the same 2.2 um finger.
+
+Split share above the same-level shares
+   The pfet channel and junction charge is convex in the line level, so a share with the halves 0.4 V apart sat 1.5 to 1.9 mV above the same-level shares at the hot corners. A long low-threshold nfet on each half with its gate on vdd bends the other way, and the split and same-level shares now agree within 0.67 mV at every corner.
+
+Trim plates landed near the amplifier freeze
+   Bits 1 and 2 of the trim stepped two gates after a late SHARE, about 0.27 ns after the share at ss_cold, where the amplifiers froze, and the span at fs_hot fell to +41.7 mV. They now step one gate after SHARE_N.
+
+Reset devices fought returning plates
+   The trim nodes' resets turned on at the rising edge before their plates had returned, which pushed nodes to 2.15 V and -0.22 V. Each reset now waits for its plate.
+
+Layout
+------
+
+P implant slivers at the precharge row
+   When Magic wrote the GDS it joined the p implants of the top row of substrate taps and of the precharge pfets with slivers under 0.38 um, 23 psdm.2 errors in the KLayout deck. The n-well moved up 0.1 um, to 0.62 um above the last ground rail.
+
+Metal 2 enclosure of via 1 at track ends
+   Ground tracks ended exactly at a via edge (Magic's full rules). The tracks run 0.16 um past the rail, and the timing column's TWBL segment 0.2 um past its last contact.
+
+Dummy read track cut short
+   The dummy column's read track started one row below the top, so the dummy cells' read contacts in the other rows were left off VDD, which Magic reported as a via enclosure error. The track now spans the column.
+
 Benches
 -------
 
@@ -74,3 +104,6 @@ Trim bench lost its supply
 
 XSPICE truncation tolerance
    ngspice sets trtol to 1 for the whole circuit when XSPICE devices are present. On the reference bench at tt (schematic slice, one design state) the trimmed and untrimmed errors were 6.71 and 11.82 mV at that default (171 s), 7.45 and 11.89 mV with xtrtol 2 (146 s), 7.44 and 12.15 mV with xtrtol 3 (124 s), and 3.25 and 24.48 mV with xtrtol 7 (90 s), where steps of 0.3 to 0.65 ns crossed the wordline and share edges. xtrtol 3 is set for every bench, and the pattern bench, whose figures are bits and edges, sets 7 in its own control section.
+
+Develop device kicked its half
+   In the reference generator bench a lone develop pfet left the low half 30 to 47 mV off its target when it turned off. The develop is a transmission gate, doubled with the halves.
