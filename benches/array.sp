@@ -109,117 +109,117 @@ xin_rbl0 0 rbl0 0 0 sky130_fd_pr__nfet_01v8 l=0.35 w=1.68 nf=1 ad=0.4872 as=0.48
 xmatch_rbl0 0 rbl0 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 xmatchv_rbl0_1 rbl0 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchv_rbl0_2 rbl0 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xdevelop_rbl0 rbl0 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop_rbl0 rbl0 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 xin_rbl1 0 rbl1 0 0 sky130_fd_pr__nfet_01v8 l=0.35 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1
 xmatch_rbl1 0 rbl1 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 xmatchv_rbl1_1 rbl1 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchv_rbl1_2 rbl1 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xdevelop_rbl1 rbl1 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop_rbl1 rbl1 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 xin_rbl2 0 rbl2 0 0 sky130_fd_pr__nfet_01v8 l=0.35 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1
 xmatch_rbl2 0 rbl2 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 xmatchv_rbl2_1 rbl2 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchv_rbl2_2 rbl2 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xdevelop_rbl2 rbl2 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop_rbl2 rbl2 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 xin_rbl3 0 rbl3 0 0 sky130_fd_pr__nfet_01v8 l=0.35 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1
 xmatch_rbl3 0 rbl3 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 xmatchv_rbl3_1 rbl3 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchv_rbl3_2 rbl3 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xdevelop_rbl3 rbl3 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop_rbl3 rbl3 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 xin_rbl4 0 rbl4 0 0 sky130_fd_pr__nfet_01v8 l=0.35 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1
 xmatch_rbl4 0 rbl4 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 xmatchv_rbl4_1 rbl4 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchv_rbl4_2 rbl4 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xdevelop_rbl4 rbl4 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop_rbl4 rbl4 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 xin_rbl5 0 rbl5 0 0 sky130_fd_pr__nfet_01v8 l=0.35 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1
 xmatch_rbl5 0 rbl5 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 xmatchv_rbl5_1 rbl5 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchv_rbl5_2 rbl5 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xdevelop_rbl5 rbl5 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop_rbl5 rbl5 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 xin_rbl6 0 rbl6 0 0 sky130_fd_pr__nfet_01v8 l=0.35 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1
 xmatch_rbl6 0 rbl6 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 xmatchv_rbl6_1 rbl6 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchv_rbl6_2 rbl6 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xdevelop_rbl6 rbl6 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop_rbl6 rbl6 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 xin_rbl7 0 rbl7 0 0 sky130_fd_pr__nfet_01v8 l=0.35 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1
 xmatch_rbl7 0 rbl7 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 xmatchv_rbl7_1 rbl7 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchv_rbl7_2 rbl7 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xdevelop_rbl7 rbl7 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop_rbl7 rbl7 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 xin_rbl8 0 rbl8 0 0 sky130_fd_pr__nfet_01v8 l=0.35 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1
 xmatch_rbl8 0 rbl8 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 xmatchv_rbl8_1 rbl8 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchv_rbl8_2 rbl8 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xdevelop_rbl8 rbl8 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop_rbl8 rbl8 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 xin_rbl9 0 rbl9 0 0 sky130_fd_pr__nfet_01v8 l=0.35 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1
 xmatch_rbl9 0 rbl9 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 xmatchv_rbl9_1 rbl9 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchv_rbl9_2 rbl9 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xdevelop_rbl9 rbl9 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop_rbl9 rbl9 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 xin_rbl10 0 rbl10 0 0 sky130_fd_pr__nfet_01v8 l=0.35 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1
 xmatch_rbl10 0 rbl10 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 xmatchv_rbl10_1 rbl10 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchv_rbl10_2 rbl10 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xdevelop_rbl10 rbl10 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop_rbl10 rbl10 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 xin_rbl11 0 rbl11 0 0 sky130_fd_pr__nfet_01v8 l=0.35 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1
 xmatch_rbl11 0 rbl11 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 xmatchv_rbl11_1 rbl11 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchv_rbl11_2 rbl11 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xdevelop_rbl11 rbl11 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop_rbl11 rbl11 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 xin_rbl12 0 rbl12 0 0 sky130_fd_pr__nfet_01v8 l=0.35 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1
 xmatch_rbl12 0 rbl12 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 xmatchv_rbl12_1 rbl12 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchv_rbl12_2 rbl12 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xdevelop_rbl12 rbl12 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop_rbl12 rbl12 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 xin_rbl13 0 rbl13 0 0 sky130_fd_pr__nfet_01v8 l=0.35 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1
 xmatch_rbl13 0 rbl13 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 xmatchv_rbl13_1 rbl13 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchv_rbl13_2 rbl13 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xdevelop_rbl13 rbl13 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop_rbl13 rbl13 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 xin_rbl14 0 rbl14 0 0 sky130_fd_pr__nfet_01v8 l=0.35 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1
 xmatch_rbl14 0 rbl14 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 xmatchv_rbl14_1 rbl14 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchv_rbl14_2 rbl14 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xdevelop_rbl14 rbl14 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop_rbl14 rbl14 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 xin_rbl15 0 rbl15 0 0 sky130_fd_pr__nfet_01v8 l=0.35 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1
 xmatch_rbl15 0 rbl15 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 xmatchv_rbl15_1 rbl15 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchv_rbl15_2 rbl15 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xdevelop_rbl15 rbl15 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop_rbl15 rbl15 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 xin_tbl 0 tbl 0 0 sky130_fd_pr__nfet_01v8 l=0.35 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1
 xmatch_tbl 0 tbl 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 xmatchv_tbl_1 tbl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchv_tbl_2 tbl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xdevelop_tbl tbl 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop_tbl tbl 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 xin_r0bl_0 0 r0bl 0 0 sky130_fd_pr__nfet_01v8 l=0.35 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1
 xmatch_r0bl_0 0 r0bl 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 xmatchv_r0bl_0_1 r0bl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchv_r0bl_0_2 r0bl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xdevelop_r0bl_0 r0bl 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop_r0bl_0 r0bl 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 xin_r0bl_1 0 r0bl 0 0 sky130_fd_pr__nfet_01v8 l=0.35 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1
 xmatch_r0bl_1 0 r0bl 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 xmatchv_r0bl_1_1 r0bl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchv_r0bl_1_2 r0bl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xdevelop_r0bl_1 r0bl 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop_r0bl_1 r0bl 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 xin_r0bl_2 0 r0bl 0 0 sky130_fd_pr__nfet_01v8 l=0.35 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1
 xmatch_r0bl_2 0 r0bl 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 xmatchv_r0bl_2_1 r0bl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchv_r0bl_2_2 r0bl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xdevelop_r0bl_2 r0bl 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop_r0bl_2 r0bl 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 xin_r1bl_0 0 r1bl 0 0 sky130_fd_pr__nfet_01v8 l=0.35 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1
 xmatch_r1bl_0 0 r1bl 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 xmatchv_r1bl_0_1 r1bl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchv_r1bl_0_2 r1bl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xdevelop_r1bl_0 r1bl 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop_r1bl_0 r1bl 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 xin_r1bl_1 0 r1bl 0 0 sky130_fd_pr__nfet_01v8 l=0.35 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1
 xmatch_r1bl_1 0 r1bl 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 xmatchv_r1bl_1_1 r1bl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchv_r1bl_1_2 r1bl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xdevelop_r1bl_1 r1bl 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop_r1bl_1 r1bl 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 xin_r1bl_2 0 r1bl 0 0 sky130_fd_pr__nfet_01v8 l=0.35 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 mult=1
 xmatch_r1bl_2 0 r1bl 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 xmatchv_r1bl_2_1 r1bl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchv_r1bl_2_2 r1bl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xdevelop_r1bl_2 r1bl 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop_r1bl_2 r1bl 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 
 .tran 10p {tend} 0 50n
 

@@ -3,12 +3,12 @@ CLIRE cell: write, 20 us hold and read current on the schematic slice of the arr
 
 * retention leaks picoamperes, so gmin, abstol and chgtol sit far below their defaults.
 * reltol is tightened because the hold takes 50 ns steps, and the steps of the write
-* and of the capacitance ramps are then left to the truncation error alone.
+* and of the probe ramp are then left to the truncation error alone.
 .option gmin=1e-15 abstol=1e-15 chgtol=1e-17 reltol=1e-4
 
 .param tedge=100p
 .param tdata=3n tfall=10n twen=10.3n tpulse=4n trise=20n tflip=20.3n thold=25n
-.param tstep_rbl=11n tstep_ref_a=15.2n tstep_ref_b=17.5n tstep_back=21n dstep=0.3 tramp=1n
+.param tstep_rbl=11n
 .param wire_control=20f
 
 vsupply vdd 0 {vdd}
@@ -90,148 +90,10 @@ xwrite15 0 ckb ckn wbl15 vdd 0 clire_wdriver
 xreplica0 0 vdd 0 vdd r0wbl vdd 0 clire_repdrv
 xreplica1 vdd 0 0 vdd r1wbl vdd 0 clire_repdrv
 
-* reference at code 8, before the share
-xreference ref_a ref_b 0 vdd 0 0 0 vdd 0 ckb vdd 0 clire_refgen
-
-* sense amplifiers before isolation, 0 to 7 on ref_a and 8 to 15 on ref_b
-xsense0 rbl0 ref_a 0 0 s0 sb0 vdd 0 clire_sense
-xsense1 rbl1 ref_a 0 0 s1 sb1 vdd 0 clire_sense
-xsense2 rbl2 ref_a 0 0 s2 sb2 vdd 0 clire_sense
-xsense3 rbl3 ref_a 0 0 s3 sb3 vdd 0 clire_sense
-xsense4 rbl4 ref_a 0 0 s4 sb4 vdd 0 clire_sense
-xsense5 rbl5 ref_a 0 0 s5 sb5 vdd 0 clire_sense
-xsense6 rbl6 ref_a 0 0 s6 sb6 vdd 0 clire_sense
-xsense7 rbl7 ref_a 0 0 s7 sb7 vdd 0 clire_sense
-xsense8 rbl8 ref_b 0 0 s8 sb8 vdd 0 clire_sense
-xsense9 rbl9 ref_b 0 0 s9 sb9 vdd 0 clire_sense
-xsense10 rbl10 ref_b 0 0 s10 sb10 vdd 0 clire_sense
-xsense11 rbl11 ref_b 0 0 s11 sb11 vdd 0 clire_sense
-xsense12 rbl12 ref_b 0 0 s12 sb12 vdd 0 clire_sense
-xsense13 rbl13 ref_b 0 0 s13 sb13 vdd 0 clire_sense
-xsense14 rbl14 ref_b 0 0 s14 sb14 vdd 0 clire_sense
-xsense15 rbl15 ref_b 0 0 s15 sb15 vdd 0 clire_sense
-xout0 sb0 dout0 vdd 0 clire_inv
-xout1 sb1 dout1 vdd 0 clire_inv
-xout2 sb2 dout2 vdd 0 clire_inv
-xout3 sb3 dout3 vdd 0 clire_inv
-xout4 sb4 dout4 vdd 0 clire_inv
-xout5 sb5 dout5 vdd 0 clire_inv
-xout6 sb6 dout6 vdd 0 clire_inv
-xout7 sb7 dout7 vdd 0 clire_inv
-xout8 sb8 dout8 vdd 0 clire_inv
-xout9 sb9 dout9 vdd 0 clire_inv
-xout10 sb10 dout10 vdd 0 clire_inv
-xout11 sb11 dout11 vdd 0 clire_inv
-xout12 sb12 dout12 vdd 0 clire_inv
-xout13 sb13 dout13 vdd 0 clire_inv
-xout14 sb14 dout14 vdd 0 clire_inv
-xout15 sb15 dout15 vdd 0 clire_inv
-
-* matching loads, as in the macro top
-xmatch0 0 rbl0 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-xmatchv0_1 rbl0 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatchv0_2 rbl0 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatch1 0 rbl1 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-xmatchv1_1 rbl1 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatchv1_2 rbl1 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatch2 0 rbl2 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-xmatchv2_1 rbl2 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatchv2_2 rbl2 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatch3 0 rbl3 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-xmatchv3_1 rbl3 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatchv3_2 rbl3 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatch4 0 rbl4 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-xmatchv4_1 rbl4 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatchv4_2 rbl4 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatch5 0 rbl5 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-xmatchv5_1 rbl5 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatchv5_2 rbl5 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatch6 0 rbl6 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-xmatchv6_1 rbl6 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatchv6_2 rbl6 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatch7 0 rbl7 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-xmatchv7_1 rbl7 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatchv7_2 rbl7 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatch8 0 rbl8 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-xmatchv8_1 rbl8 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatchv8_2 rbl8 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatch9 0 rbl9 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-xmatchv9_1 rbl9 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatchv9_2 rbl9 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatch10 0 rbl10 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-xmatchv10_1 rbl10 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatchv10_2 rbl10 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatch11 0 rbl11 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-xmatchv11_1 rbl11 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatchv11_2 rbl11 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatch12 0 rbl12 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-xmatchv12_1 rbl12 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatchv12_2 rbl12 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatch13 0 rbl13 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-xmatchv13_1 rbl13 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatchv13_2 rbl13 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatch14 0 rbl14 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-xmatchv14_1 rbl14 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatchv14_2 rbl14 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatch15 0 rbl15 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-xmatchv15_1 rbl15 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatchv15_2 rbl15 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatcht 0 tbl 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-xmatchvt_1 tbl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatchvt_2 tbl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-
-* develop loads, as in the macro top
-xdevelop0 rbl0 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop1 rbl1 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop2 rbl2 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop3 rbl3 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop4 rbl4 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop5 rbl5 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop6 rbl6 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop7 rbl7 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop8 rbl8 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop9 rbl9 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop10 rbl10 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop11 rbl11 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop12 rbl12 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop13 rbl13 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop14 rbl14 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop15 rbl15 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelopt tbl 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelopa0 ref_a 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelopa1 ref_a 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelopa2 ref_a 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelopb0 ref_b 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelopb1 ref_b 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelopb2 ref_b 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-
 * control wires, the array's own wiring is extracted
 cw_pch_n pch_n 0 {wire_control}
 cw_ckb ckb 0 {wire_control}
 cw_ckn ckn 0 {wire_control}
-
-* capacitance steps, each line ramped 0.3 V below vdd in turn while the precharge is off,
-* away from the wordline edges, and released once the precharge is back
-vrbl rbl_s 0 pwl(0 {vdd} {tstep_rbl} {vdd} {tstep_rbl+tramp} {vdd-dstep} {tstep_back} {vdd-dstep} {tstep_back+tramp} {vdd})
-rrbl rbl_s rbl2 1k
-vref_a ref_a_s 0 pwl(0 {vdd} {tstep_ref_a} {vdd} {tstep_ref_a+tramp} {vdd-dstep} {tstep_back} {vdd-dstep} {tstep_back+tramp} {vdd})
-rref_a ref_a_s ref_a 1k
-vref_b ref_b_s 0 pwl(0 {vdd} {tstep_ref_b} {vdd} {tstep_ref_b+tramp} {vdd-dstep} {tstep_back} {vdd-dstep} {tstep_back+tramp} {vdd})
-rref_b ref_b_s ref_b 1k
-
-* lone sense input and matching load, stepped like a bitline
-xsense_probe sense_in vdd 0 0 sense_q sense_qb vdd 0 clire_sense
-xout_probe sense_qb sense_out vdd 0 clire_inv
-vsense sense_s 0 pwl(0 {vdd} {tstep_rbl} {vdd} {tstep_rbl+tramp} {vdd-dstep} {tstep_back} {vdd-dstep} {tstep_back+tramp} {vdd})
-rsense sense_s sense_in 1k
-xmatch_probe 0 match_in 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
-xmatchv_probe_1 match_in 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xmatchv_probe_2 match_in 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xdevelop_probe develop_in 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-vdevelop develop_s 0 pwl(0 {vdd} {tstep_rbl} {vdd} {tstep_rbl+tramp} {vdd-dstep} {tstep_back} {vdd-dstep} {tstep_back+tramp} {vdd})
-rdevelop develop_s develop_in 1k
-vmatch match_s 0 pwl(0 {vdd} {tstep_rbl} {vdd} {tstep_rbl+tramp} {vdd-dstep} {tstep_back} {vdd-dstep} {tstep_back+tramp} {vdd})
-rmatch match_s match_in 1k
 
 * lone cell in its hold bias, its storage node ramped from 0 to 1 V
 xprobe 0 0 0 vdd 0 clire_cell
@@ -286,9 +148,9 @@ rread_bl read_bl_s read_bl 1k
 
 .control
 set num_threads=1
-save v(wwl0) v(wbl0) v(rbl2) v(ref_a) v(ref_b) v(sense_in) v(match_in) v(develop_in)
+save v(wwl0) v(wbl0)
 + v(xarray.xdata_0_0.sn) v(xarray.xdata_0_1.sn) v(xprobe.sn)
-+ i(vrbl) i(vref_a) i(vref_b) i(vsense) i(vmatch) i(vdevelop) i(vprobe) i(vread_bl)
++ i(vprobe) i(vread_bl)
 run
 * analysis time and peak size, for the cost records
 rusage

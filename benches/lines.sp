@@ -1,8 +1,8 @@
 CLIRE read lines: capacitance of a data read bitline and of each reference half, extracted array
 .include ../spice/clire_array.spice
 
-* the charge integrals of the capacitance ramps need a tight reltol
-.option reltol=1e-4
+* the ramps take 1 ns, so a 100 ps step ceiling and the default reltol keep the charge integrals within 0.1%
+.option reltol=1e-3
 
 .param tedge=100p
 .param tdata=3n tfall=10n twen=10.3n tpulse=4n trise=20n tflip=20.3n thold=25n
@@ -179,23 +179,23 @@ xmatchvt_1 tbl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchvt_2 tbl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 
 * develop loads, as in the macro top
-xdevelop0 rbl0 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop1 rbl1 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop2 rbl2 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop3 rbl3 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop4 rbl4 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop5 rbl5 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop6 rbl6 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop7 rbl7 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop8 rbl8 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop9 rbl9 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop10 rbl10 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop11 rbl11 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop12 rbl12 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop13 rbl13 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop14 rbl14 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop15 rbl15 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelopt tbl 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop0 rbl0 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop1 rbl1 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop2 rbl2 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop3 rbl3 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop4 rbl4 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop5 rbl5 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop6 rbl6 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop7 rbl7 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop8 rbl8 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop9 rbl9 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop10 rbl10 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop11 rbl11 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop12 rbl12 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop13 rbl13 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop14 rbl14 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop15 rbl15 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelopt tbl 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 xdevelopa0 ref_a 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
 xdevelopa1 ref_a 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
 xdevelopa2 ref_a 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
@@ -225,7 +225,7 @@ rsense sense_s sense_in 1k
 xmatch_probe 0 match_in 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 xmatchv_probe_1 match_in 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchv_probe_2 match_in 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xdevelop_probe develop_in 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop_probe develop_in 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 vdevelop develop_s 0 pwl(0 {vdd} {tstep_rbl} {vdd} {tstep_rbl+tramp} {vdd-dstep} {tstep_back} {vdd-dstep} {tstep_back+tramp} {vdd})
 rdevelop develop_s develop_in 1k
 vmatch match_s 0 pwl(0 {vdd} {tstep_rbl} {vdd} {tstep_rbl+tramp} {vdd-dstep} {tstep_back} {vdd-dstep} {tstep_back+tramp} {vdd})
@@ -243,7 +243,7 @@ rread_sn read_sn_s xread.sn 10k
 vread_bl read_bl_s 0 {vdd}
 rread_bl read_bl_s read_bl 1k
 
-.tran 10p {thold}
+.tran 10p {thold} 0 100p
 
 * write timing
 .meas tran wwl_rise when v(wwl0)={vdd/2} rise=1

@@ -85,12 +85,12 @@ cw_wen wen 0 {wire_control}
 xmatch0 0 rbl0 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 xmatchv0_1 rbl0 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchv0_2 rbl0 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xdevelop0 rbl0 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop0 rbl0 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 cinput0 rbl0 0 {cinput}
 xmatch1 0 rbl1 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1
 xmatchv1_1 rbl1 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchv1_2 rbl1 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xdevelop1 rbl1 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelop1 rbl1 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 cinput1 rbl1 0 {cinput}
 xmatchr0 0 r0bl 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=3
 xmatchvr0_1 r0bl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
@@ -99,9 +99,9 @@ xmatchvr0_3 r0bl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchvr0_4 r0bl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchvr0_5 r0bl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchvr0_6 r0bl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xdevelopr0_0 r0bl 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelopr0_1 r0bl 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelopr0_2 r0bl 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelopr0_0 r0bl 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelopr0_1 r0bl 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelopr0_2 r0bl 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 cinputr0 r0bl 0 {3*cinput}
 xmatchr1 0 r1bl 0 0 sky130_fd_pr__nfet_01v8 l=0.7 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=3
 xmatchvr1_1 r1bl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
@@ -110,9 +110,9 @@ xmatchvr1_3 r1bl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchvr1_4 r1bl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchvr1_5 r1bl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xmatchvr1_6 r1bl 0 0 sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
-xdevelopr1_0 r1bl 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelopr1_1 r1bl 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelopr1_2 r1bl 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xdevelopr1_0 r1bl 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelopr1_1 r1bl 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelopr1_2 r1bl 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 cinputr1 r1bl 0 {3*cinput}
 
 .tran 100p {tend} 0 1n

@@ -152,24 +152,26 @@ xmatchvt_2 TBL VSS VSS sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 
 * develop loads, one for each data or timing column and three on each half.
 * Each doubles its line, so the develop is long against the timing loop's delay
-* and the fresh-1 swing varies less across corners.
-xdevelop0 RBL0 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop1 RBL1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop2 RBL2 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop3 RBL3 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop4 RBL4 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop5 RBL5 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop6 RBL6 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop7 RBL7 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop8 RBL8 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop9 RBL9 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop10 RBL10 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop11 RBL11 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop12 RBL12 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop13 RBL13 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop14 RBL14 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelop15 RBL15 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
-xdevelopt TBL VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+* and the fresh-1 swing varies less across corners. A data line's is 3.7 um and a
+* half's 3.2 um, because the reference generator's trim, share switch and
+* compensation already load each half with about 22 fF.
+xdevelop0 RBL0 VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop1 RBL1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop2 RBL2 VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop3 RBL3 VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop4 RBL4 VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop5 RBL5 VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop6 RBL6 VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop7 RBL7 VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop8 RBL8 VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop9 RBL9 VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop10 RBL10 VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop11 RBL11 VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop12 RBL12 VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop13 RBL13 VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop14 RBL14 VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelop15 RBL15 VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
+xdevelopt TBL VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mult=1
 xdevelopa0 REF_A VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
 xdevelopa1 REF_A VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
 xdevelopa2 REF_A VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
