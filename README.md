@@ -2,7 +2,7 @@
 
 CLIRE is a 16-word by 16-bit gain-cell eDRAM macro for SKY130 (sky130A, 1.8 V devices), built for the lookup and counter tables of a network switch chip. Each bit is a three-transistor NMOS gain cell with separate write and read wordlines and bitlines. A read compares every read bitline with a reference made by charge sharing two replica read bitlines of the same row, one holding 0 and one holding 1, so the reference follows the leakage and the storage node of the cells that it judges. A 4-bit capacitor trim removes the residual error of the reference, and the control logic searches for its code against the replicas after reset. The retention target is 10 us at the fast corner and 85 C.
 
-The macro is a first cut. Every analog block is a transistor-level schematic with estimated wire loads in the macro benches, and the control logic runs in Icarus inside ngspice. The array is drawn in Magic and signed off on its own from its extracted netlist, but the macro benches still simulate its schematic.
+The array, with its precharge row, replicas and timing column, is drawn in Magic, signed off on its own and extracted, and every macro bench simulates that extracted netlist. The other analog blocks are transistor-level schematics with estimated control wires, and the control logic runs in Icarus inside ngspice.
 
 ## Block diagram
 
@@ -112,11 +112,11 @@ The number of timing cells is `timing_cells` at the top of the script and must e
 | area for each data bit | 11.5 um² | 2945.8 um² over 256 bits |
 | extracted wiring | 859.5 fF | clire_array.wiring_fF |
 
-`signoff/clire_array.toml` signs the array off on its own: zero errors in the KLayout deck and in Magic's full rules, an LVS match of 1223 devices and 75 ports, and the retention row on the extracted netlist. The array bench (`benches/array.sp`, measured by `clire_meas/array.py`) writes 0xA53C in row 5 and its inverse in row 4, then holds every write bitline at the level opposite to row 5's bit, R0WBL at vdd and R1WBL at 0 for 10 us. It precharges, raises RWL5 for 0.56 ns (the develop of the read access bench at ff_hot), and takes each data read bitline against the mean of R0BL and R1BL when RWL5 has fallen to a tenth of vdd. Every pin is driven through 1 kohm, each data read bitline and TBL carry 3 fF for a sense amplifier input, and each replica half carries 9 fF, one input for each of its columns. gmin is 1e-15 S.
+`signoff/clire_array.toml` signs the array off on its own: zero errors in the KLayout deck and in Magic's full rules, an LVS match of 1223 devices and 75 ports, and the retention row on the extracted netlist. The array bench (`benches/array.sp`, measured by `clire_meas/array.py`) writes 0xA53C in row 5 and its inverse in row 4, then holds every write bitline at the level opposite to row 5's bit, R0WBL at vdd and R1WBL at 0 for 10 us. It precharges, raises RWL5 for 0.70 ns (the develop of the read access bench at ff_hot on the macro with the extracted array), and takes each data read bitline against the mean of R0BL and R1BL when RWL5 has fallen to a tenth of vdd. Every pin is driven through 1 kohm, and each read line carries the kit devices that load it in the macro outside the array (an input device of the sense amplifier, the matching load and the develop load), a half three times a data line's. gmin is 1e-15 S.
 
 | row | limit | figure | corner | run | met |
 |---|---|---|---|---|---|
-| array_retention_margin | at least 50 mV | 221.6 mV (1.62 V), 497.1 mV (1.98 V) | ff_hot | `signoff run signoff/clire_array.toml`, extracted layout | yes |
+| array_retention_margin | at least 50 mV | 98.5 mV (1.62 V), 223.1 mV (1.98 V) | ff_hot | `signoff run signoff/clire_array.toml`, extracted layout | yes |
 
 ## Sign-off
 
@@ -133,7 +133,9 @@ python3 -m pip install -r requirements.txt && make && signoff sim signoff/clire.
 python3 -m pip install -r requirements.txt && make check
 ```
 
-`make` netlists the xschem leaf cells into `build/xschem`, draws the array layout into `build/layout` with Magic, types the array netlist from `scripts/gen_array.py` into `spice/clire_array.spice` (generated, committed beside its script) and the slice of the retention bench with writes from `scripts/gen_writes_slice.py` into `build/spice`, compiles the control logic for d_cosim into `build/logic`, and writes the bench stimuli into `build/stim`. `make check` runs pytest on the measurement scripts, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs what these use and runs `make check`.
+`make` netlists the xschem leaf cells into `build/xschem`, draws the array layout into `build/layout` with Magic, types the array netlist from `scripts/gen_array.py` into `spice/clire_array.spice` (generated, committed beside its script), the three-row slice of the reference and cell benches from the same script and the slice of the retention bench with writes from `scripts/gen_writes_slice.py` into `build/spice`, compiles the control logic for d_cosim into `build/logic`, and writes the bench stimuli into `build/stim`. `make check` runs pytest on the measurement scripts, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs what these use and runs `make check`.
+
+Two records are too long for CI and are make targets. `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges (`crossings/`), and its results are in `doc/crossings.rst`. `make mismatch` runs the reference and offset benches over 200 fixed-seed samples at tt and writes their figures to `doc/mismatch/` and their histograms to `doc/plots/mismatch.png` with `scripts/mismatch.py`.
 
 ## Layout of the repository
 
@@ -147,4 +149,6 @@ python3 -m pip install -r requirements.txt && make check
 | `clire_meas/` | stimulus writer and measurement scripts |
 | `tests/` | pytest tests of the measurement scripts |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review and design failures |
+| `crossings/` | configurations of the crossing corners, which include `signoff/clire.toml` |
+| `scripts/` | generators of the array and its slices, and the mismatch record |
+| `doc/` | design review, design failures and crossings |
