@@ -103,7 +103,7 @@ Trim bench lost its supply
    When the pin loads moved from macro.inc into loads.inc the trim bench, which copies macro.inc without its includes, lost the supply source and the pin loads, and ngspice found no subcircuit for the array, which is now a listed cell. The bench now appends loads.inc and lists the array among its cells, and a test checks both.
 
 XSPICE truncation tolerance
-   ngspice sets trtol to 1 for the whole circuit when XSPICE devices are present. On the reference bench at tt (schematic slice, one design state) the trimmed and untrimmed errors were 6.71 and 11.82 mV at that default (171 s), 7.45 and 11.89 mV with xtrtol 2 (146 s), 7.44 and 12.15 mV with xtrtol 3 (124 s), and 3.25 and 24.48 mV with xtrtol 7 (90 s), where steps of 0.3 to 0.65 ns crossed the wordline and share edges. A later comparison at tt on every bench that ran to its end, default against the tolerances now set, on the design before the develop loads were resized: retention at 1.62 V 127.0 against 120.0 mV after 10 us and 126.3 against 142.1 mV after 20 us, at 1.98 V 194.6 against 189.4 mV and 200.7 against 201.1 mV; read access 2.84 against 3.02 ns, develop 1.109 against 1.140 ns, fresh-1 swing 370.7 against 374.1 mV, RWL fall to SAE 1.25 against 1.37 ns, SAE to Q 0.40 against 0.44 ns, 96 bits in both; reference at the reset code 7.03 against 5.76 mV and after the search 7.99 against -3.03 mV, with the sixteen amplifiers' sampled references spread over 2 to 8 mV against 14 to 33 mV. The reference bench therefore keeps the default (its deck sets xtrtol 1). The pattern, power and trim runs of that comparison were killed when the machine ran out of memory and were not repeated, so those benches are not compared. The cell, lines, offset, reference generator and retention-with-writes benches hold no XSPICE device, so the setting does not reach them (the offset and reference generator figures came out identical). xtrtol 3 is set for every bench, and the pattern, read access and power benches, whose figures are bits, edges and supply charge, set 7 in their own control sections.
+   ngspice sets trtol to 1 for the whole circuit when XSPICE devices are present. On the reference bench at tt (schematic slice, one design state) the trimmed and untrimmed errors were 6.71 and 11.82 mV at that default (171 s), 7.45 and 11.89 mV with xtrtol 2 (146 s), 7.44 and 12.15 mV with xtrtol 3 (124 s), and 3.25 and 24.48 mV with xtrtol 7 (90 s), where steps of 0.3 to 0.65 ns crossed the wordline and share edges. A later comparison at tt on every bench that ran to its end, default against the tolerances now set, on the design before the develop loads were resized: retention at 1.62 V 127.0 against 120.0 mV after 10 us and 126.3 against 142.1 mV after 20 us, at 1.98 V 194.6 against 189.4 mV and 200.7 against 201.1 mV; read access 2.84 against 3.02 ns, develop 1.109 against 1.140 ns, fresh-1 swing 370.7 against 374.1 mV, RWL fall to SAE 1.25 against 1.37 ns, SAE to Q 0.40 against 0.44 ns, 96 bits in both; reference at the reset code 7.03 against 5.76 mV and after the search 7.99 against -3.03 mV, with the sixteen amplifiers' sampled references spread over 2 to 8 mV against 14 to 33 mV. At the default the 30-sample reference bench costs about 90 CPU minutes against about 66 with xtrtol 3, and a CI on two cores must finish in 120 minutes, so the reference bench keeps xtrtol 3 and its figure carries that uncertainty. The first six samples at the default on the final design gave 11.1 to 29.1 mV after the trim (8.5 to 10.7 mV at the reset code), so the row misses at either tolerance. The pattern, power and trim runs of that comparison were killed when the machine ran out of memory and were not repeated, so those benches are not compared. The cell, lines, offset, reference generator and retention-with-writes benches hold no XSPICE device, so the setting does not reach them (the offset and reference generator figures came out identical). xtrtol 3 is set for every bench, and the pattern, read access and power benches, whose figures are bits, edges and supply charge, set 7 in their own control sections.
 
 Develop device kicked its half
    In the reference generator bench a lone develop pfet left the low half 30 to 47 mV off its target when it turned off. The develop is a transmission gate, doubled with the halves.
