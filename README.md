@@ -54,49 +54,21 @@ Rows 0 and 1 are overwritten by the start-up search. A read issued in one cycle 
 
 In ngspice the control logic runs in Icarus through d_cosim. The Icarus interface of d_cosim carries each port in one 32-bit word, so the 45 inputs and 34 outputs are split over two input and two output vectors, each in declaration order. Every pin passes one real inverter on each side of its bridge, and every bridge has an explicit delay and edge.
 
+## Read timing
+
+A read raises RWL of the row and TWL of the timing column together. Three timing cells discharge the timing bitline, which carries the load of a data bitline, and the detector's wide pfet on that bitline drives a kill nfet on every read wordline directly, so the develop ends one stage after the detector trips and not through the wordline drivers. Every read line carries a develop load, a kit MIM capacitor that doubles it, so the develop is long against that loop and the fresh-1 swing varies less across corners. Four long stages after the detector the share switch joins the halves, two more long stages let them settle, and then the isolation switches open and SAE fires.
+
 ## Results
 
-Every figure in this section is from the schematic with estimated wire loads, since the extracted array is not used in the macro benches yet. Each comes from a `signoff sim` run of one bench on `signoff/clire.toml` at the corner given, with the kit's fixed mismatch seeds where samples are named. `signoff run signoff/clire.toml` in `.ci/run` runs the same benches at the same corners and seeds.
+Each figure names the `signoff sim` run of one bench on `signoff/clire.toml` that made it, at the corner given, with the kit's fixed mismatch seeds where samples are named. Macro benches (pattern, retention, read access, trim, power) simulate the extracted array with schematic periphery. The reference bench runs a schematic slice of the macro (rows 0, 1 and 5 as cells, the other rows standing in by their idle devices, and the array's wire estimates), and the cell bench the same slice. The block benches (offset, reference generator) are schematics, the lines bench holds the extracted array, and the array's own configuration is judged on its extracted layout. `signoff run` in `.ci/run` runs the same benches at the same corners and seeds.
 
-| row | limit | figure | corner | run | met |
-|---|---|---|---|---|---|
-| function_typical, pattern bits | 512 | 512 | tt | `signoff sim ... pattern --corner tt` | yes |
-| pattern_every_corner, pattern bits | 512 | 512 at each | tt, ss_cold, ff_hot, sf_cold, fs_hot | `signoff sim ... pattern`, one run a corner | yes |
-| retention_margin, 10 us | at least 50 mV | 226 mV (1.62 V), 352 mV (1.98 V) | ff_hot | `signoff sim ... retention --corner ff_hot --at vdd=...` | yes |
-| retention_bits, 10 us | 16 | 16 at both supplies | ff_hot | same | yes |
-| retention_margin_20us (stretch) | at least 50 mV | 233 mV (1.62 V), 367 mV (1.98 V) | ff_hot | same | yes |
-| read_access | at most 6 ns (4 ns stretch) | 3.46 ns | ss_cold | `signoff sim ... read_access --corner ss_cold` | yes |
-| reference_error, after the trim | at most 15 mV in 30 samples | 4 to 55 mV, 17 samples above 15 mV | tt | `signoff sim ... reference --corner tt --samples 30` | no |
-| reference_error_untrimmed (printed) | none | 17.9 to 20.5 mV | tt | same | |
-| latch_offset_sigma (printed) | none | 11.5 mV | tt | `signoff sim ... offset --corner tt --samples 30` | |
-| trim_settle | at most 64 cycles | 16 (ss_cold) to 18 | every corner | `signoff sim ... trim`, one run a corner | yes |
-| trim_code | at most 1 code | 0 (tt, ss_cold, fs_hot), 2 (ff_hot), 4 (sf_cold) | every corner | same | no |
-| power | at most 0.6 mW | 0.156 mW | tt | `signoff sim ... power --corner tt` | yes |
-
-The project's own rows, which hold the budgets that the design review tied to a failing case:
-
-| row | bound | figure | corner | met |
-|---|---|---|---|---|
-| retention_writes, 10 us with a write of another row in every cycle | at least 50 mV | 117.2 mV (1.62 V), 256.4 mV (1.98 V) | ff_hot | yes |
-| cell_droop_one, 10 us | at most 100 mV | 3.4 mV (1.62 V), 4.2 mV (1.98 V) | ff_hot | yes |
-| cell_droop_zero, 10 us | at most 100 mV | 72.8 mV (1.62 V), 92.5 mV (1.98 V) | ff_hot | yes |
-| cell_stored_one | at least 0.8 V | 0.802 V | ss_cold | yes |
-| half_ratio | 2.94 to 3.06 | 3.007 (ff_hot) to 3.029 (ss_cold) | tt, ss_cold, ff_hot | yes |
-| develop_swing | 250 to 400 mV | 287 mV | ss_cold | yes |
-| write_pulse_end | at least 1 ns | 3.10 ns (ss_cold) to 6.01 ns (ff_hot) | every corner | yes |
-| write_bitline_hold | at least 0 ns | 0.59 ns (ff_hot) to 1.03 ns (ss_cold) | every corner | yes |
-| trim_step | 6 to 10 mV | 7.58 mV (fs_hot) to 9.24 mV (ss_cold) | every corner | yes |
-| refgen_step | 6 to 10 mV | 7.71 mV (fs_hot) to 8.60 mV (tt) | every corner | yes |
-| refgen_span | at least 50 mV | 53.2 mV (fs_hot) to 59.7 mV (tt) | every corner | yes |
-| refgen_half_step | 0.4 to 0.6 | 0.498 (sf_cold) to 0.504 (fs_hot) | every corner | yes |
-| refgen_share_spread | at most 1.5 mV | 0.47 mV (sf_cold) to 1.00 mV (ff_hot) | every corner | yes |
-| refgen_settle | at most 1 mV | 0.0003 mV (ff_hot) to 2.45 mV (ss_cold), 1.06 mV at sf_cold | every corner | no |
-
-The retention bench with writes (`benches/retention_writes.sp`, measured by `clire_meas/retention_writes.py`) runs a slice, because the design review estimated about 105 CPU minutes for the 500 cycles of the hold on the whole macro. The slice keeps the held row 5 and the written row 4 with two data columns and the six replica columns, and the other fourteen rows stand in by their idle devices. The real clock buffer, write pulse, wordline, data and replica drivers run it, and every read bitline carries the macro's matching load, develop capacitor and 3 fF for each amplifier input, three of each on a replica line. Row 5 is written with a 1 and a 0, then row 4 takes the opposite data in each of 500 cycles, and row 5 is read for 0.704 ns, the develop of the read access bench at ff_hot and 1.98 V. Each data read bitline is taken against the mean of R0BL and R1BL when RWL has fallen to a tenth of vdd. That midpoint sits 0.5 mV below the mean of the data levels at both supplies, so the moving replica write bitlines do not shift the reference. gmin is 1e-15 S, and one run takes 79 CPU seconds at 1.62 V and 97 at 1.98 V. At 1.62 V a plain ngspice run of the same deck with reltol 1e-4, abstol 1e-15 A, chgtol 1e-17 C and a 20 ps step gave 116.5 mV against 117.2 mV and took 12 CPU minutes.
-
-Other figures of the same runs, against the plan's budgets: storage node 5.6 fF (cell bench, tt), sense amplifier input 2.8 fF (offset bench, tt), develop 1.36 ns, RWL fall to SAE 0.93 ns and SAE to latched data 1.04 ns (read access bench, ss_cold), search length 18 cycles, trim span -62 to +52 mV (fs_hot) or wider. The trim, half_ratio and refgen figures are from runs after the reference generator was reworked: `signoff sim ... trim`, one run a corner, `signoff sim ... cell --corner tt,ss_cold,ff_hot` and `signoff sim ... refgen` at every corner, whose 65 fF halves are a mim capacitor with the refgen's own load and a precharge and develop device.
+RESULTS_TABLE
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending` with their figures.
+
+## Simulation cost
+
+COST_TABLE
 
 ## Array layout
 
