@@ -62,13 +62,74 @@ A read raises RWL of the row and TWL of the timing column together. Three timing
 
 Each figure names the `signoff sim` run of one bench on `signoff/clire.toml` that made it, at the corner given, with the kit's fixed mismatch seeds where samples are named. Macro benches (pattern, retention, read access, trim, power) simulate the extracted array with schematic periphery. The reference bench runs a schematic slice of the macro (rows 0, 1 and 5 as cells, the other rows standing in by their idle devices, and the array's wire estimates), and the cell bench the same slice. The block benches (offset, reference generator) are schematics, the lines bench holds the extracted array, and the array's own configuration is judged on its extracted layout. `signoff run` in `.ci/run` runs the same benches at the same corners and seeds.
 
-RESULTS_TABLE
+Rows of the specification:
+
+| row | limit | figure | corner | source, run | met |
+|---|---|---|---|---|---|
+| function_typical | 512 bits | 512 | tt | extracted array, `signoff sim ... pattern --corner tt,ff_hot` | yes |
+| pattern_every_corner | 512 bits | 512 (tt, ff_hot, sf_cold), 504 (ss_cold), 401 (fs_hot) | every corner | extracted array, `signoff sim ... pattern`, one run a corner | no |
+| retention_margin, 10 us | at least 50 mV | RETENTION_162 (1.62 V), 189.5 mV (1.98 V) | ff_hot | extracted array, `signoff sim ... retention --corner ff_hot` | yes |
+| retention_bits | 16 bits | 16 at both supplies | ff_hot | same | yes |
+| retention_margin_20us (stretch) | at least 50 mV | RETENTION20_162 (1.62 V), 180.3 mV (1.98 V) | ff_hot | same | yes |
+| read_access | at most 6 ns (4 ns stretch) | 5.67 ns | ss_cold | extracted array, `signoff sim ... read_access --corner ss_cold` | yes (stretch no) |
+| reference_error | at most 15 mV in 30 samples | 0.04 to 17.3 mV, 4 samples above 15 mV | tt | schematic slice, `signoff sim ... reference --corner tt --samples 30`, before the data lines' develop loads were resized | no |
+| reference_error_untrimmed (printed) | none | 5.9 to 14.2 mV | tt | same | |
+| latch_offset_sigma (printed) | none | 12.5 mV | tt | schematic, offset bench over 30 samples (run of the amplifier's rework) | |
+| trim_settle | at most 64 cycles | TRIM_SETTLE | every corner | extracted array, `signoff sim ... trim`, one run a corner | yes |
+| trim_code | at most 1 code | TRIM_CODE | every corner | same | TRIM_CODE_MET |
+| power | at most 0.6 mW | 0.198 mW | tt | extracted array, `signoff sim ... power --corner tt` | yes |
+
+The model, the logic bench, the reset test and the five flow rows are not built yet.
+
+The project's own rows, which hold the budgets of the design reviews:
+
+| row | bound | figure | corner | source, run | met |
+|---|---|---|---|---|---|
+| develop_swing_low, develop_swing_high | 250 to 400 mV | 207 (ss_cold) and 190 (fs_hot) to 435 mV (ff_hot) | every corner | extracted array, pattern bench | no |
+| read_access_bits (0x0001, 0xFFFE among six words) | 96 bits | 96 | ss_cold, ff_hot | extracted array, read access bench | yes |
+| halves_apart, REF_A minus REF_B at isolation | within 2 mV | HALVES | every corner | extracted array, trim bench | yes |
+| trim_step | 6 to 10 mV | TRIM_STEP | every corner | same | yes |
+| write_pulse_end | at least 1 ns | 2.75 ns (ss_cold) to 5.91 ns (ff_hot) | every corner | extracted array, pattern bench | yes |
+| write_bitline_hold | at least 0 ns | 0.31 ns (tt) to 0.76 ns (fs_hot) | every corner | same | yes |
+| retention_writes, 10 us with a write of another row in every cycle | at least 50 mV | 101.2 mV (1.62 V), 221.5 mV (1.98 V) | ff_hot | schematic slice, `signoff sim ... retention_writes --corner ff_hot` | yes |
+| cell_droop_one, 10 us | at most 100 mV | 3.4 mV (1.62 V), 4.2 mV (1.98 V) | ff_hot | schematic slice, cell bench | yes |
+| cell_droop_zero, 10 us | at most 100 mV | 72.7 mV (1.62 V), 92.4 mV (1.98 V) | ff_hot | same | yes |
+| cell_stored_one | at least 0.8 V | 0.80 V (first cut; the cell is unchanged) | ss_cold | same | yes |
+| half_ratio | 2.94 to 3.06 | 3.005 to 3.046 (ff_hot) | every corner | extracted array, lines bench | yes |
+| refgen_step | 6 to 10 mV | 7.40 (sf_cold) to 8.24 mV (tt) | every corner | schematic, reference generator bench | yes |
+| refgen_span | at least 50 mV | 51.6 (fs_hot) to 57.5 mV | every corner | same | yes |
+| refgen_half_step | 0.4 to 0.6 | 0.499 to 0.501 | every corner | same | yes |
+| refgen_share_spread | at most 1.5 mV | 0.34 to 0.67 mV | every corner | same | yes |
+| refgen_settle, 0.7 ns after the share | at most 1 mV | 0.003 mV or less | every corner | same | yes |
+| sense_offset_vdd, _fresh, _low | within 3 mV | vdd 1.3 to 10.0 mV (ff_hot), fresh 0.2 to 4.0 mV (ff_hot), 1.2 V within 1.8 mV | every corner | schematic, offset bench | no (vdd, fresh) |
+| sense_resolution at the three levels | 5 mV resolved | every corner | every corner | same | yes |
+| sense_input_cap | at most 3 fF | 2.83 fF | tt | same | yes |
+| sense_enable_to_q | at most 1 ns | 0.95 ns | ss_cold | same | yes |
+
+Other figures against the plan's budgets: storage node 5.6 fF (cell bench), develop 3.08 ns, RWL fall to SAE 2.06 ns and SAE to latched data 0.61 ns (read access bench, ss_cold), search length 19 cycles to READY (15 to the final code), and the array at 2945.8 um², 11.5 um² a bit.
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending` with their figures.
 
 ## Simulation cost
 
-COST_TABLE
+ngspice prints its analysis time and peak size at the end of every run (`rusage` in every deck), and the figures below are read from those lines in the runs named above. They were taken on an 8-core machine with other runs beside them, and the same run took up to twice as long with eight others as with two, so the ranges give both.
+
+| bench | runs in CI | CPU minutes a run | peak memory |
+|---|---|---|---|
+| pattern | 5 corners | 10.6 (three at once) to 22.9 (ten at once) | 2.07 GB |
+| trim | 5 corners | 7.8 to 12.9 | 2.07 GB |
+| reference (slice) | 30 samples | 2.2 to 3.9 a sample | 1.40 GB |
+| read_access | 2 corners | 8.4 to 9.4 | 2.07 GB |
+| retention | 2 supplies | 3.6 to 12.4 | 2.07 GB |
+| power | 1 | 11.6 | 2.07 GB |
+| retention_writes (slice) | 2 supplies | 1.3 to 1.6 | 0.2 GB |
+| lines | 5 corners | 1.8 to 2.5 | 1.60 GB |
+| cell (slice) | 3 | 0.3 | 0.50 GB |
+| offset | 5 corners and 30 samples | 0.6 to 0.7 | small |
+| refgen | 5 corners | 0.15 | small |
+| array (clire_array.toml) | 2 supplies, with DRC and LVS | about 0.6 | small |
+
+A macro run holds about 2.1 GB, so a machine with 24 GB must not run more than about nine at once. CI_COST
 
 ## Array layout
 
