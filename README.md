@@ -68,15 +68,15 @@ Rows of the specification:
 |---|---|---|---|---|---|
 | function_typical | 512 bits | 512 | tt | extracted array, `signoff sim ... pattern --corner tt,ff_hot` | yes |
 | pattern_every_corner | 512 bits | 512 (tt, ff_hot, sf_cold), 504 (ss_cold), 401 (fs_hot) | every corner | extracted array, `signoff sim ... pattern`, one run a corner | no |
-| retention_margin, 10 us | at least 50 mV | RETENTION_162 (1.62 V), 189.5 mV (1.98 V) | ff_hot | extracted array, `signoff sim ... retention --corner ff_hot` | yes |
+| retention_margin, 10 us | at least 50 mV | 142.9 mV (1.62 V), 189.5 mV (1.98 V) | ff_hot | extracted array, `signoff sim ... retention --corner ff_hot` | yes |
 | retention_bits | 16 bits | 16 at both supplies | ff_hot | same | yes |
-| retention_margin_20us (stretch) | at least 50 mV | RETENTION20_162 (1.62 V), 180.3 mV (1.98 V) | ff_hot | same | yes |
+| retention_margin_20us (stretch) | at least 50 mV | 158.2 mV (1.62 V), 180.3 mV (1.98 V) | ff_hot | same | yes |
 | read_access | at most 6 ns (4 ns stretch) | 5.67 ns | ss_cold | extracted array, `signoff sim ... read_access --corner ss_cold` | yes (stretch no) |
 | reference_error | at most 15 mV in 30 samples | 0.04 to 17.3 mV, 4 samples above 15 mV | tt | schematic slice, `signoff sim ... reference --corner tt --samples 30`, before the data lines' develop loads were resized | no |
 | reference_error_untrimmed (printed) | none | 5.9 to 14.2 mV | tt | same | |
 | latch_offset_sigma (printed) | none | 12.5 mV | tt | schematic, offset bench over 30 samples (run of the amplifier's rework) | |
-| trim_settle | at most 64 cycles | TRIM_SETTLE | every corner | extracted array, `signoff sim ... trim`, one run a corner | yes |
-| trim_code | at most 1 code | TRIM_CODE | every corner | same | TRIM_CODE_MET |
+| trim_settle | at most 64 cycles | 15 to 19 cycles | every corner | extracted array, `signoff sim ... trim`, one run a corner | yes |
+| trim_code | at most 1 code | 0 (tt, fs_hot), 1 (ss_cold, ff_hot), 2 (sf_cold) | every corner | same | no |
 | power | at most 0.6 mW | 0.198 mW | tt | extracted array, `signoff sim ... power --corner tt` | yes |
 
 The model, the logic bench, the reset test and the five flow rows are not built yet.
@@ -87,8 +87,8 @@ The project's own rows, which hold the budgets of the design reviews:
 |---|---|---|---|---|---|
 | develop_swing_low, develop_swing_high | 250 to 400 mV | 207 (ss_cold) and 190 (fs_hot) to 435 mV (ff_hot) | every corner | extracted array, pattern bench | no |
 | read_access_bits (0x0001, 0xFFFE among six words) | 96 bits | 96 | ss_cold, ff_hot | extracted array, read access bench | yes |
-| halves_apart, REF_A minus REF_B at isolation | within 2 mV | HALVES | every corner | extracted array, trim bench | yes |
-| trim_step | 6 to 10 mV | TRIM_STEP | every corner | same | yes |
+| halves_apart, REF_A minus REF_B at isolation | within 2 mV | -0.08 to +0.05 mV | every corner | extracted array, trim bench | yes |
+| trim_step | 6 to 10 mV | 6.23 (fs_hot) to 7.52 mV (tt) | every corner | same | yes |
 | write_pulse_end | at least 1 ns | 2.75 ns (ss_cold) to 5.91 ns (ff_hot) | every corner | extracted array, pattern bench | yes |
 | write_bitline_hold | at least 0 ns | 0.31 ns (tt) to 0.76 ns (fs_hot) | every corner | same | yes |
 | retention_writes, 10 us with a write of another row in every cycle | at least 50 mV | 101.2 mV (1.62 V), 221.5 mV (1.98 V) | ff_hot | schematic slice, `signoff sim ... retention_writes --corner ff_hot` | yes |
