@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the macro was reviewed before any circuit was drawn. Each finding below is a case worked through the plan that breaks it, with the fix that the plan then took and the run that shows the fix in the first cut. The first eleven came from the review of the first plan, the last four from a second review of the revised plan. Where the first cut does not yet close a finding, the row says so and the figure stands in ``signoff/pending``.
+The plan of the macro was reviewed before any circuit was drawn. Each finding below is a case worked through the plan that breaks it, with the fix that the plan then took and the run that shows the fix in the first cut. The first eleven came from the review of the first plan, the next four from a second review of the revised plan, and the last eight from the review of the first cut. Where a finding is not closed yet, the row says so and the figure stands in ``signoff/pending``.
 
-The figures quoted here come from the schematic with estimated wire loads. Each names the bench and corner that made it. Runs marked CI are from ``signoff run signoff/clire.toml``, the others from ``signoff sim`` of one bench at one corner.
+The figures of the first two tables come from the first cut's schematic with estimated wire loads, and those of the third from the reworked macro with its extracted array. Each names the bench and corner that made it. Runs marked CI are from ``signoff run signoff/clire.toml``, the others from ``signoff sim`` of one bench at one corner.
 
 First review
 ------------
@@ -124,39 +124,39 @@ The first cut was reviewed against its own waveforms, with diagnostic copies of 
      - serious
      - REF after the trim was worse than before it, and the mean of the halves rose about 13 mV while the share switch closed.
      - Probes of the REF-side amplifier inputs and of each half's charge placed the rise in the share switch and its dummies (channel charge that depends on each half's level, and devices in two width bins) and in ISO's edge coupling through the isolation channels, not in the inputs, which returned as much charge as they took (see the design failures). The share switch and dummies are now one finger size with level compensation, the halves settle before isolation, and the error is taken on the amplifier inputs.
-     - Reference generator bench at every corner (rows refgen_share_spread and refgen_settle) and the reference bench. The diagnostic comparison with linear capacitors in place of the REF inputs is in the design failures.
+     - Reference generator bench at every corner (rows refgen_share_spread and refgen_settle, met) and the reference bench. With linear capacitors in place of the REF inputs the halves sit 1.42 mV above the midpoint at isolation against 3.05 mV with the inputs (tt, code 8). reference_error is still missed: the search moves REF by 0 to 3 codes where about one is due (see FC4).
    * - FC2
      - serious
      - A fresh 1 swung 0.55 V at tt and the PMOS read-line switches lost their overdrive near 1.0 V at sf_cold.
      - A wordline kill from the timing detector, develop loads that double every read line and three timing cells bound the swing, and the share switch is sized for the lowest level of any corner.
-     - Pattern bench at every corner (project rows develop_swing_low and develop_swing_high) and the offset bench at three common levels. The upper bound is missed at the fast corners and stands in ``signoff/pending``.
+     - Pattern bench at every corner (project rows develop_swing_low and develop_swing_high) and the offset bench at three common levels. Missed: 190 mV at fs_hot and 207 mV at ss_cold, 435 mV at ff_hot, and the pattern reads 504 bits at ss_cold and 401 at fs_hot (all in ``signoff/pending``). Every corner resolves 5 mV at 1.2 V.
    * - FC3
      - serious
      - REF was taken on the lines with the isolation switches still on, and their turn-off kicked each input by a level-dependent amount.
      - The reference error and the margin are taken on the amplifier inputs as SAE begins to rise, referred to each bitline as the cells left it, with the midpoint of the halves after RWL has fallen and before the share. The isolation switches are driven by a local buffer in each amplifier, with SAE boost capacitors on both gates.
-     - ``clire_meas.reads`` for the reference, trim and retention benches, tested with unequal kicks of both signs. The offset bench holds the systematic offset at three levels (project rows sense_offset_vdd, sense_offset_fresh, sense_offset_low).
+     - ``clire_meas.reads`` for the reference, trim and retention benches, tested with unequal kicks of both signs. The offset bench holds the systematic offset at three levels (project rows sense_offset_vdd, sense_offset_fresh, sense_offset_low): met at 1.2 V, missed at vdd at tt and the hot corners (up to 10 mV) and at the fresh level at ff_hot.
    * - FC4
      - serious
      - The search rounded twice, once in each phase and again in the mean of the two codes.
      - Each code bit is decided on a read of an all-0 row and a read of an all-1 row together, by the majority of 32 amplifier outputs, so the half step rounds once.
-     - Trim bench at every corner (rows trim_settle and trim_code) and the reference bench over 30 samples.
+     - Trim bench at every corner (rows trim_settle and trim_code) and the reference bench over 30 samples. The search settles in 15 to 19 cycles and lands within one code of the sweep's best at four corners, two at sf_cold, where the calibration reads see the reference lower than normal reads do (pending).
    * - FC5
      - serious
      - CI took 58 minutes and 282 CPU minutes, beyond a 2-core machine's 120 minutes.
      - xtrtol 3 (7 for the pattern bench), a 20 ns step ceiling through the retention holds, the sampled reference bench on a slice of three rows, and the cell bench split from the line capacitances.
-     - The CPU time of every bench run, recorded in the README.
+     - The CPU time of every bench run, recorded in the README. Not closed: a run of the pattern bench takes 10.6 to 22.9 CPU minutes, above the 12 of the plan, and the whole CI exceeds 180 CPU minutes (see the README).
    * - FC6
      - moderate
      - The half-step node was clamped below ground by its reset nfet, so the half step was 0.18 to 0.26 of a step.
      - The half step is a trim unit with half its plate capacitors on vdd, reset to vdd, the rail its plate moves away from.
-     - Reference generator bench at every corner (project row refgen_half_step, 0.4 to 0.6).
+     - Reference generator bench at every corner (project row refgen_half_step, 0.4 to 0.6). Met: 0.499 to 0.501, and a planted fault that resets the half-step node to vss is caught by this row.
    * - FC7
      - moderate
      - The halves were 10 mV apart when the isolation switches began to open.
      - Two more long stages between the share and the isolation, and a share switch doubled with the halves.
-     - Trim bench at every corner (project row halves_apart, within 2 mV) and the reference generator bench (refgen_settle).
+     - Trim bench at every corner (project row halves_apart, within 2 mV) and the reference generator bench (refgen_settle). Met: -0.08 to +0.05 mV at isolation.
    * - FC8
      - moderate
      - Kickback from sixteen amplifiers on the joined halves against one on each data bitline.
      - The inputs stay isolated and the swing is bounded.
-     - Read access bench with 0x0001 and 0xFFFE at ss_cold and ff_hot (project row read_access_bits, 96 bits).
+     - Read access bench with 0x0001 and 0xFFFE at ss_cold and ff_hot (project row read_access_bits, 96 bits). Met at both.

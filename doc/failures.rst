@@ -33,8 +33,20 @@ Isolation switch kick and input capacitance
 Offset sigma above 12 mV
    An input pair of 1.26/0.2 gave 15.3 mV sigma over 30 samples at tt, because the kit's mismatch grows quickly at small sizes. The pair is now 1.68/0.35, which gave 11.5 mV with the sign-off seeds.
 
-Sense amplifier fails at a low common mode (open)
-   In the all-1 phase of the search both inputs of every amplifier sit near the level of a fresh 1, which is about 1.0 V at sf_cold. There every amplifier answered that REF was below the bitline while it was 36 to 93 mV above it, so the search climbed to code 11 where the sweep's best was 6 (trim bench, sf_cold). The offset bench with its common level moved to 1.05 V fails in the same way at tt and sf_cold. When SAE rises, the tail falls and pulls the isolated input gates down through their gate-source capacitance, so at a low common mode both input devices turn off before the latch has decided. With the isolation switches held on, the same amplifier resolves 5 mV at 1.05 V at sf_cold (1.38 ns from SAE to Q). The first cut keeps the isolation and its DR3 benefit, and the fix (more capacitance on the isolated gates, or a smaller develop swing at the fast-PMOS corners) is left open with trim_code in ``signoff/pending``.
+Sense amplifier failed at a low common mode
+   In the all-1 phase of the search both inputs sat near the level of a fresh 1, about 1.0 V at sf_cold, and the falling tail pulled the isolated gates down until both input devices were off before the latch decided, so every amplifier answered the same way. Two 0.78 fF kit capacitors in series (0.39 fF) from SAE to each isolated gate hold the gates up, with a 1.0/0.59 input pair. Every corner now resolves 5 mV at vdd, at vdd - 0.35 V and at 1.2 V (offset bench), and SAE to Q is 0.95 ns at 1.2 V and ss_cold.
+
+REF inputs followed their half at isolation
+   Eight isolation switches open onto each floating REF half but one onto a bitline, and on the slow global ISO edge REF rose 29 to 60 mV against 9 to 18 mV on a bitline while the switches still conducted (a probe copy of the read access bench, ss_cold), so the REF inputs ended up to 20 mV above bitline inputs at the same level. A two-inverter buffer in each amplifier now opens both of its switches, and at tt the offset with both inputs at vdd fell from 13.4 to 4.1 mV. It is still 7 to 10 mV at the hot corners (open, ``signoff/pending``).
+
+Boost raised the offset sigma
+   The SAE boost capacitors raised the sigma from 10.1 to 12.5 mV on the same draws. A later sizing of the regeneration pair (1.26/0.2) and tail (3.36 um) brought it to 11.1 mV on the offset bench, but that version was not merged before the final corner runs, so the macro still carries the 12.5 mV amplifier.
+
+Gate-side dummies over-cancelled
+   Minimum-size dummies on the gate side turned the isolation kick of +88 to +141 mV into -62 to -140 mV at tt, because a slowly opened switch sends most of its charge to the line, and a half-size dummy needs a switch twice as wide as the input budget allows. No dummies are used.
+
+Pattern misses at ss_cold and fs_hot (open)
+   On the final design the pattern bench reads 504 of 512 bits at ss_cold and 401 at fs_hot, while tt, ff_hot and sf_cold read all 512. At fs_hot zeros read as ones in most words of rows other than 0 and 2, with the bitlines 190 to 242 mV apart, so the amplifiers see the reference above the data-0 lines in those reads. Two timing cells raised the swing to 260 to 336 mV and still read 485 bits at fs_hot (and 512 at ss_cold), but made read access at ss_cold about 6.6 ns, past the 6 ns limit, so the design keeps three. The same reads on the schematic slice return all 16 bits, which points at the extracted array or the rows between, and the cause is not found yet. The first cut read 512 bits at every corner.
 
 Fresh-1 swing varied 2.7 times across corners
    The develop ended six gates after the timing bitline crossed its detector, and that loop (0.45 to 1.15 ns) ran while the data bitlines kept falling at 0.23 V/ns (ss_cold) to 1.23 V/ns (ff_hot). A fresh 1 swung 298 mV at fs_hot and 795 mV at ff_hot at latch enable (swing runs on the schematic slice, xtrtol 7). A kill nfet on every read wordline, driven by the detector's own wide pfet, cut the loop to 0.26 to 0.86 ns (487 to 593 mV with four timing cells, 281 to 593 mV with three). A develop load on every read line, a kit MIM capacitor that doubles the line, halves the slope against the same loop: three timing cells then give 259 to 463 mV. Four timing cells gave 207 to 382 mV, a low-threshold detector 231 to 492 mV, and a weak reset nfet in the detector changed nothing. The design keeps three timing cells, the kill and the develop loads. The upper bound is still missed at the fast corners (``signoff/pending``), because a develop that ends on a logic delay cannot follow a slope that changes five times across corners.
@@ -107,3 +119,12 @@ XSPICE truncation tolerance
 
 Develop device kicked its half
    In the reference generator bench a lone develop pfet left the low half 30 to 47 mV off its target when it turned off. The develop is a transmission gate, doubled with the halves.
+
+Offset bench hid the REF half
+   Driving both lines through 1 kohm drained the switch charge, so the first-cut amplifier read -1.5 mV at vdd on that bench against +13.4 mV with floating lines. The bench now floats both lines, gives REF an eighth of a half and takes ISO and SAE from clire_sensegen.
+
+A failed measure gave a passing figure
+   A .meas that took the largest of three delays printed 1 when one delay failed, so the enable-to-Q row read as met. The delays are now taken in the post script.
+
+One level out of range voided a sample
+   A sample whose offset at vdd exceeded the 40 mV staircase lost all its figures. That level is now left out of the sample and the others are printed.
