@@ -40,7 +40,7 @@ REF inputs followed their half at isolation
    Eight isolation switches open onto each floating REF half but one onto a bitline, and on the slow global ISO edge REF rose 29 to 60 mV against 9 to 18 mV on a bitline while the switches still conducted (a probe copy of the read access bench, ss_cold), so the REF inputs ended up to 20 mV above bitline inputs at the same level. A two-inverter buffer in each amplifier now opens both of its switches, and at tt the offset with both inputs at vdd fell from 13.4 to 4.1 mV. It is still 7 to 10 mV at the hot corners (open, ``signoff/pending``).
 
 Boost raised the offset sigma
-   The SAE boost capacitors raised the sigma from 10.1 to 12.5 mV on the same draws. A later sizing of the regeneration pair (1.26/0.2) and tail (3.36 um) brought it to 11.1 mV on the offset bench, but that version was not merged before the final corner runs, so the macro still carries the 12.5 mV amplifier.
+   On one version of the offset bench the SAE boost capacitors raised the sigma from 10.1 to 12.5 mV on the same draws. A later sizing of the regeneration pair (1.26/0.2) and tail (3.36 um) brought it to 11.1 mV there, but that version was not merged before the final corner runs. The amplifier in the macro gave 10.3 mV over the 30 sign-off samples of the offset bench as it is committed (CI run).
 
 Gate-side dummies over-cancelled
    Minimum-size dummies on the gate side turned the isolation kick of +88 to +141 mV into -62 to -140 mV at tt, because a slowly opened switch sends most of its charge to the line, and a half-size dummy needs a switch twice as wide as the input budget allows. No dummies are used.

@@ -72,9 +72,9 @@ Rows of the specification:
 | retention_bits | 16 bits | 16 at both supplies | ff_hot | same | yes |
 | retention_margin_20us (stretch) | at least 50 mV | 158.2 mV (1.62 V), 180.3 mV (1.98 V) | ff_hot | same | yes |
 | read_access | at most 6 ns (4 ns stretch) | 5.67 ns | ss_cold | extracted array, `signoff sim ... read_access --corner ss_cold` | yes (stretch no) |
-| reference_error | at most 15 mV in 30 samples | 0.04 to 17.3 mV, 4 samples above 15 mV | tt | schematic slice, `signoff sim ... reference --corner tt --samples 30`, before the data lines' develop loads were resized | no |
-| reference_error_untrimmed (printed) | none | 5.9 to 14.2 mV | tt | same | |
-| latch_offset_sigma (printed) | none | 12.5 mV | tt | schematic, offset bench over 30 samples (run of the amplifier's rework) | |
+| reference_error | at most 15 mV in 30 samples | 0.9 to 33.2 mV, 13 samples above 15 mV | tt | schematic slice, `signoff run` in `.ci/run` | no |
+| reference_error_untrimmed (printed) | none | 6.9 to 16.3 mV | tt | same | |
+| latch_offset_sigma (printed) | none | 10.3 mV | tt | schematic, offset bench over 30 samples, `signoff run` in `.ci/run` | |
 | trim_settle | at most 64 cycles | 15 to 19 cycles | every corner | extracted array, `signoff sim ... trim`, one run a corner | yes |
 | trim_code | at most 1 code | 0 (tt, fs_hot), 1 (ss_cold, ff_hot), 2 (sf_cold) | every corner | same | no |
 | power | at most 0.6 mW | 0.198 mW | tt | extracted array, `signoff sim ... power --corner tt` | yes |
