@@ -66,8 +66,8 @@ Rows of the specification:
 
 | row | limit | figure | corner | source, run | met |
 |---|---|---|---|---|---|
-| function_typical | 512 bits | 512 | tt | extracted array, `signoff sim ... pattern --corner tt,ff_hot` | yes |
-| pattern_every_corner | 512 bits | 512 (tt, ff_hot, sf_cold), 504 (ss_cold), 401 (fs_hot) | every corner | extracted array, `signoff sim ... pattern`, one run a corner | no |
+| function_typical | 512 bits | 512 | tt | extracted array, pattern bench, `signoff run` in `.ci/run` | yes |
+| pattern_every_corner | 512 bits | 512 (tt, ff_hot, sf_cold), 504 (ss_cold), 401 (fs_hot) | every corner | extracted array, pattern bench, `signoff run` in `.ci/run` | no |
 | retention_margin, 10 us | at least 50 mV | 142.9 mV (1.62 V), 189.5 mV (1.98 V) | ff_hot | extracted array, `signoff sim ... retention --corner ff_hot` | yes |
 | retention_bits | 16 bits | 16 at both supplies | ff_hot | same | yes |
 | retention_margin_20us (stretch) | at least 50 mV | 158.2 mV (1.62 V), 180.3 mV (1.98 V) | ff_hot | same | yes |
@@ -94,7 +94,7 @@ The project's own rows, which hold the budgets of the design reviews:
 | retention_writes, 10 us with a write of another row in every cycle | at least 50 mV | 101.2 mV (1.62 V), 221.5 mV (1.98 V) | ff_hot | schematic slice, `signoff sim ... retention_writes --corner ff_hot` | yes |
 | cell_droop_one, 10 us | at most 100 mV | 3.4 mV (1.62 V), 4.2 mV (1.98 V) | ff_hot | schematic slice, cell bench | yes |
 | cell_droop_zero, 10 us | at most 100 mV | 72.7 mV (1.62 V), 92.4 mV (1.98 V) | ff_hot | same | yes |
-| cell_stored_one | at least 0.8 V | 0.80 V (first cut; the cell is unchanged) | ss_cold | same | yes |
+| cell_stored_one | at least 0.8 V | 0.802 V | ss_cold | same | yes |
 | half_ratio | 2.94 to 3.06 | 3.005 to 3.046 (ff_hot) | every corner | extracted array, lines bench | yes |
 | refgen_step | 6 to 10 mV | 7.40 (sf_cold) to 8.24 mV (tt) | every corner | schematic, reference generator bench | yes |
 | refgen_span | at least 50 mV | 51.6 (fs_hot) to 57.5 mV | every corner | same | yes |
@@ -129,7 +129,7 @@ ngspice prints its analysis time and peak size at the end of every run (`rusage`
 | refgen | 5 corners | 0.15 | small |
 | array (clire_array.toml) | 2 supplies, with DRC and LVS | about 0.6 | small |
 
-A macro run holds about 2.1 GB, so a machine with 24 GB must not run more than about nine at once. CI_COST
+A macro run holds about 2.1 GB, so a machine with 24 GB must not run more than about nine at once. The whole `.ci/run` on a clean clone, with ../shared beside it and an empty HOME, took 31 min 11 s of wall time and 234 CPU minutes (232.5 user and 1.9 system) on this 8-core machine, which misses the plan's 180 CPU minutes. A 2-core machine would need about two hours, at CI's limit of 120 minutes.
 
 ## Array layout
 
