@@ -112,21 +112,21 @@ Rows that are not met, and parts that are not built, are listed in `signoff/pend
 
 ## Simulation cost
 
-ngspice prints its analysis time and peak size at the end of every run (`rusage` in every deck), and the figures below are read from those lines in the runs named above. They were taken on an 8-core machine with other runs beside them, and the same run took up to twice as long with eight others as with two, so the ranges give both.
+ngspice prints its analysis time and peak size at the end of every run (`rusage` in every deck). The figures below are read from those lines in the clean-clone `.ci/run`, where signoff ran up to eight at once on an 8-core machine. Runs beside ten others took up to twice as long, and the same pattern run took 10.6 CPU minutes with three at once.
 
 | bench | runs in CI | CPU minutes a run | peak memory |
 |---|---|---|---|
-| pattern | 5 corners | 10.6 (three at once) to 22.9 (ten at once) | 2.07 GB |
-| trim | 5 corners | 7.8 to 12.9 | 2.07 GB |
-| reference (slice) | 30 samples | 2.2 to 3.9 a sample | 1.40 GB |
-| read_access | 2 corners | 8.4 to 9.4 | 2.07 GB |
-| retention | 2 supplies | 3.6 to 12.4 | 2.07 GB |
-| power | 1 | 11.6 | 2.07 GB |
-| retention_writes (slice) | 2 supplies | 1.3 to 1.6 | 0.2 GB |
-| lines | 5 corners | 1.8 to 2.5 | 1.60 GB |
-| cell (slice) | 3 | 0.3 | 0.50 GB |
-| offset | 5 corners and 30 samples | 0.6 to 0.7 | small |
-| refgen | 5 corners | 0.15 | small |
+| pattern | 5 corners | 11.3 to 13.1 | 2.07 GB |
+| trim | 5 corners | 7.2 to 8.2 | 2.07 GB |
+| reference (slice) | 30 samples | 2.24 to 2.64 a sample, 71 in all | 1.40 GB |
+| retention | 2 supplies | 5.9 to 6.0 | 2.07 GB |
+| power | 1 | 5.5 | 2.07 GB |
+| read_access | 2 corners | 4.7 to 4.8 | 2.07 GB |
+| retention_writes (slice) | 2 supplies | 1.3 to 1.6 (its own runs) | 0.2 GB |
+| lines | 5 corners | 0.5 to 0.7 | 1.60 GB |
+| cell (slice) | 3 | 0.05 to 0.07 | 0.50 GB |
+| offset | 5 corners and 30 samples | 0.6 to 0.7 (its own runs) | small |
+| refgen | 5 corners | 0.15 (its own runs) | small |
 | array (clire_array.toml) | 2 supplies, with DRC and LVS | about 0.6 | small |
 
 A macro run holds about 2.1 GB, so a machine with 24 GB must not run more than about nine at once. The whole `.ci/run` on a clean clone, with ../shared beside it and an empty HOME, took 31 min 11 s of wall time and 234 CPU minutes (232.5 user and 1.9 system) on this 8-core machine, which misses the plan's 180 CPU minutes. A 2-core machine would need about two hours, at CI's limit of 120 minutes.
