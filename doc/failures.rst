@@ -46,10 +46,10 @@ Gate-side dummies over-cancelled
    Minimum-size dummies on the gate side turned the isolation kick of +88 to +141 mV into -62 to -140 mV at tt, because a slowly opened switch sends most of its charge to the line, and a half-size dummy needs a switch twice as wide as the input budget allows. No dummies are used.
 
 Pattern misses at ss_cold and fs_hot (open)
-   On the final design the pattern bench reads 504 of 512 bits at ss_cold and 401 at fs_hot, while tt, ff_hot and sf_cold read all 512. At fs_hot zeros read as ones in most words of rows other than 0 and 2, with the bitlines 190 to 242 mV apart, so the amplifiers see the reference above the data-0 lines in those reads. Two timing cells raised the swing to 260 to 336 mV and still read 485 bits at fs_hot (and 512 at ss_cold), but made read access at ss_cold about 6.6 ns, past the 6 ns limit, so the design keeps three. The same reads on the schematic slice return all 16 bits, which points at the extracted array or the rows between, and the cause is not found yet. The first cut read 512 bits at every corner.
+   On the final design the pattern bench reads 504 of 512 bits at ss_cold and 401 at fs_hot, while tt, ff_hot and sf_cold read all 512. At fs_hot zeros read as ones in most words of rows other than 0 and 2, with the bitlines 190 to 242 mV apart, so the amplifiers see the reference above the data-0 lines in those reads. Two timing cells raised the swing to 260 to 336 mV and still read 485 bits at fs_hot (512 at ss_cold and sf_cold), but SAE then came 5.8 to 6.1 ns after RWL rose at ss_cold, which puts read access past the 6 ns limit, so the design keeps three. The same reads on the schematic slice return all 16 bits, which points at the extracted array or the rows between, and the cause is not found yet. The first cut read 512 bits at every corner.
 
 Fresh-1 swing varied 2.7 times across corners
-   The develop ended six gates after the timing bitline crossed its detector, and that loop (0.45 to 1.15 ns) ran while the data bitlines kept falling at 0.23 V/ns (ss_cold) to 1.23 V/ns (ff_hot). A fresh 1 swung 298 mV at fs_hot and 795 mV at ff_hot at latch enable (swing runs on the schematic slice, xtrtol 7). A kill nfet on every read wordline, driven by the detector's own wide pfet, cut the loop to 0.26 to 0.86 ns (487 to 593 mV with four timing cells, 281 to 593 mV with three). A develop load on every read line, a kit MIM capacitor that doubles the line, halves the slope against the same loop: three timing cells then give 259 to 463 mV. Four timing cells gave 207 to 382 mV, a low-threshold detector 231 to 492 mV, and a weak reset nfet in the detector changed nothing. The design keeps three timing cells, the kill and the develop loads. The upper bound is still missed at the fast corners (``signoff/pending``), because a develop that ends on a logic delay cannot follow a slope that changes five times across corners.
+   The develop ended six gates after the timing bitline crossed its detector, and that loop (0.45 to 1.15 ns) ran while the data bitlines kept falling at 0.23 V/ns (ss_cold) to 1.23 V/ns (ff_hot). A fresh 1 swung 298 mV at fs_hot and 795 mV at ff_hot at latch enable (swing runs on the schematic slice, xtrtol 7). A kill nfet on every read wordline, driven by the detector's own wide pfet, cut the loop to 0.26 to 0.86 ns (487 to 593 mV with four timing cells, 281 to 593 mV with three). A develop load on every read line, a kit MIM capacitor that doubles the line, halves the slope against the same loop: three timing cells then give 259 to 463 mV. Four timing cells gave 207 to 382 mV, a low-threshold detector 231 to 492 mV, and a weak reset nfet in the detector changed nothing. The design keeps three timing cells, the kill and the develop loads. On the final design the pattern bench gives 190 mV at fs_hot, 207 mV at ss_cold and 435 mV at ff_hot (CI run), so both bounds are still missed (``signoff/pending``), because a develop that ends on a logic delay cannot follow a slope that changes five times across corners.
 
 Reference rose through the share (FC1)
    Zero-volt probes on the sixteen REF-side amplifier inputs of the first cut (schematic slice, tt, xtrtol 7) showed where the 13 mV rise of the halves' mean came from. Through the share the REF_A inputs returned 5.87 fC to their half and the REF_B inputs took 5.83 fC from theirs, so the inputs added no net charge (0.04 fC), although they lagged their lines by up to 49 mV and 81 mV while the share switch closed. The mean of the lines was +11 mV 0.14 ns after the share closed, before ISO moved, from the share switch and its dummies: the dummy on the high half releases more channel charge than the one on the low half, and the 4.0 um switch and 2.0 um dummies sit in different width bins. It was +20 mV where the bench took REF (ISO at a tenth of vdd) and +57 mV once the isolation switches were off, because ISO's edge couples through the channels of all sixteen switches into both lines and inputs before they open. The first cut's reference bench therefore took part of that common kick as reference error, and the sampled inputs, not the lines, are what the amplifiers compare. The fixes are at those causes: the share switch and dummies are now one finger size with level compensation (the reference generator's rows hold the split and same-level shares within 0.67 mV of each other at every corner), the halves are settled before isolation, and the error is taken on the amplifier inputs at latch enable. The diagnostic comparison of the review, repeated on the reworked macro (schematic slice, tt, code 8, ``signoff sim ... reference --corner tt --samples 0`` on the macro and on a copy with the sixteen REF inputs on a fixed node and a linear 22.4 fF capacitor on each half in their place), puts the mean of the halves 3.05 mV above the midpoint as the isolation switches begin to open with the amplifiers' inputs and 1.42 mV above it with the linear capacitors, against 18.7 and 3.5 mV in the first cut. Dead ends recorded in the review of the first cut, each a diagnostic copy at tt: trim capacitors removed 20.2 mV, tail precharged to vdd 16.5 mV, minimum CMOS transmission gates for isolation 17.4 mV, eight timing cells 17.8 mV, the last two together 16.9 mV.
