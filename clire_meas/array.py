@@ -26,10 +26,10 @@ def written_word(record, vdd):
     return word, fall
 
 
-def figures(record, vdd):
+def read_margins(record, row, word, columns, written, vdd):
+    """Each data read bitline of one develop of row against the mean of R0BL and R1BL, taken as RWL has fallen."""
     time = waves.signal(record, "time")
-    word, written = written_word(record, vdd)
-    wordline = waves.signal(record, f"rwl{ROW}")
+    wordline = waves.signal(record, f"rwl{row}")
     rise = waves.crossing(time, wordline, vdd / 2, "rise", after=written)
     fall = waves.crossing(time, wordline, vdd / 2, "fall", after=rise)
     sample = waves.crossing(time, wordline, SAMPLE_LEVEL * vdd, "fall", after=fall)
@@ -38,12 +38,13 @@ def figures(record, vdd):
         return waves.value_at(time, waves.signal(record, name), sample)
 
     middle = (level("r0bl") + level("r1bl")) / 2
-    margins = {1: [], 0: []}
-    for column in range(COLUMNS):
+    margins, data = {1: [], 0: []}, {1: [], 0: []}
+    for column in range(columns):
         bit = word >> column & 1
         bitline = level(f"rbl{column}")
+        data[bit].append(bitline)
         margins[bit].append(middle - bitline if bit else bitline - middle)
-    return {
+    found = {
         "margin_mv": float(np.min(margins[0] + margins[1])) * 1e3,
         "margin1_mv": float(np.min(margins[1])) * 1e3,
         "margin0_mv": float(np.min(margins[0])) * 1e3,
@@ -51,6 +52,12 @@ def figures(record, vdd):
         "develop_ns": (fall - rise) * 1e9,
         "hold_us": (rise - written) * 1e6,
     }
+    return found, data, rise
+
+
+def figures(record, vdd):
+    word, written = written_word(record, vdd)
+    return read_margins(record, ROW, word, COLUMNS, written, vdd)[0]
 
 
 if __name__ == "__main__":

@@ -4,12 +4,10 @@ import re
 
 import numpy as np
 
-from . import post, stimulus, waves
+from . import array, post, stimulus, waves
 
 HELD = 5
 WRITTEN = 4
-# the bitlines stop moving once RWL is below the read device's threshold
-SAMPLE_LEVEL = 0.1
 
 
 def columns(record):
@@ -64,10 +62,7 @@ def figures(record, vdd):
         raise waves.WaveError(f"row {HELD}'s replicas are not written 0 and 1")
     written = float(falls[0])
 
-    wordline = waves.signal(record, f"rwl{HELD}")
-    rise = waves.crossing(time, wordline, vdd / 2, "rise", after=written)
-    fall = waves.crossing(time, wordline, vdd / 2, "fall", after=rise)
-    sample = waves.crossing(time, wordline, SAMPLE_LEVEL * vdd, "fall", after=fall)
+    found, data, rise = array.read_margins(record, HELD, word, count, written, vdd)
 
     # every cycle of the hold writes row 4 with the opposite word and its replicas
     starts, ends = pulses(time, waves.signal(record, f"wwl{WRITTEN}"), vdd)
@@ -83,26 +78,9 @@ def figures(record, vdd):
     if len(wrong):
         raise waves.WaveError(f"{len(wrong)} writes of row {WRITTEN} do not carry the opposite word and the replica levels")
 
-    def level(name):
-        return waves.value_at(time, waves.signal(record, name), sample)
-
-    middle = (level("r0bl") + level("r1bl")) / 2
-    margins, data = {1: [], 0: []}, {1: [], 0: []}
-    for column in range(count):
-        bit = word >> column & 1
-        bitline = level(f"rbl{column}")
-        data[bit].append(bitline)
-        margins[bit].append(middle - bitline if bit else bitline - middle)
-    return {
-        "margin_mv": min(margins[0] + margins[1]) * 1e3,
-        "margin1_mv": min(margins[1]) * 1e3,
-        "margin0_mv": min(margins[0]) * 1e3,
-        "ref_shift_mv": float(middle - (np.mean(data[1]) + np.mean(data[0])) / 2) * 1e3,
-        "midpoint_v": middle,
-        "develop_ns": (fall - rise) * 1e9,
-        "hold_us": (rise - written) * 1e6,
-        "writes": len(starts),
-    }
+    found["ref_shift_mv"] = float(found["midpoint_v"] - (np.mean(data[1]) + np.mean(data[0])) / 2) * 1e3
+    found["writes"] = len(starts)
+    return found
 
 
 if __name__ == "__main__":

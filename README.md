@@ -149,7 +149,7 @@ The number of timing cells is `timing_cells` at the top of the script and must e
 
 | row | limit | figure | corner | run | met |
 |---|---|---|---|---|---|
-| array_retention_margin | at least 50 mV | 98.5 mV (1.62 V), 223.1 mV (1.98 V) | ff_hot | `signoff run signoff/clire_array.toml`, extracted layout | yes |
+| array_retention_margin | at least 50 mV | 86.0 mV (1.62 V), 194.9 mV (1.98 V) | ff_hot | `signoff run signoff/clire_array.toml` in `.ci/run`, extracted layout | yes |
 
 ## Sign-off
 
