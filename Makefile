@@ -22,11 +22,12 @@ spice/clire_array.spice: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py $@
 
 # the sampled reference bench runs a slice: rows 0 and 1 for the search and
-# row 5 for the read, the other rows standing in by their idle devices
+# row 5 for the read, the other rows standing in by their idle devices, and
+# every port net carrying the wiring extracted from the drawn array
 SLICE_ROWS := 0,1,5
-$(BUILD)/spice/clire_array_slice.spice: scripts/gen_array.py
+$(BUILD)/spice/clire_array_slice.spice: scripts/gen_array.py $(BUILD)/layout/clire_array_ext.spice
 	@mkdir -p $(@D)
-	$(PYTHON) scripts/gen_array.py --rows $(SLICE_ROWS) $@
+	$(PYTHON) scripts/gen_array.py --rows $(SLICE_ROWS) --wires $(BUILD)/layout/clire_array_ext.spice $@
 $(BUILD)/spice/clire_slice.spice: spice/clire.spice
 	@mkdir -p $(@D)
 	sed -e 's/^\.subckt clire /.subckt clire_slice /' -e "s/ clire_array$$/ clire_array_slice/" -e "s/^\.ends clire$$/.ends clire_slice/" $< > $@

@@ -49,7 +49,23 @@ def standin(name, wwl, wbl, rwl, rbl, count):
     ]
 
 
-def netlist(rows=None):
+def extracted_wiring(path):
+    """Capacitance on each net of an extracted netlist in fF, couplings counted on both nets."""
+    totals = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "Cc" or len(words) < 4:
+            continue
+        value = words[3]
+        farads = float(value[:-1]) * 1e-15 if value.lower().endswith("f") else float(value)
+        for net in words[1:3]:
+            totals[net] = totals.get(net, 0.0) + farads * 1e15
+    if not totals:
+        raise SystemExit(f"gen_array: no capacitance in {path}")
+    return totals
+
+
+def netlist(rows=None, wires=None, wires_source=""):
     """The whole array, or with rows given, a slice that keeps those rows and stands in for the others."""
     kept = range(ROWS) if rows is None else sorted(rows)
     idle = ROWS - len(kept)
@@ -113,14 +129,15 @@ def netlist(rows=None):
                       PRECHARGE_W, PRECHARGE_L))
 
     if idle:
-        # the slice is never drawn, so it carries the wire estimates that the whole
-        # array had before its layout was extracted
-        lines += ["", "* estimated wires", ".param wire_bitline=6f wire_wordline=8f wire_ref=12f"]
-        nets = [(f"RBL{c}", "wire_bitline") for c in range(COLUMNS)] + [(f"WBL{c}", "wire_bitline") for c in range(COLUMNS)]
-        nets += [(f"WWL{r}", "wire_wordline") for r in range(ROWS)] + [(f"RWL{r}", "wire_wordline") for r in range(ROWS)]
-        nets += [("TBL", "wire_bitline"), ("TWWL", "wire_wordline"), ("TWL", "wire_wordline"),
-                 ("R0BL", "wire_ref"), ("R1BL", "wire_ref"), ("R0WBL", "3*wire_bitline"), ("R1WBL", "3*wire_bitline")]
-        lines += [f"cwire_{net.lower()} {net} VSS {{{value}}}" for net, value in nets]
+        # the slice is never drawn, so each port net carries the wiring that the drawn array
+        # gives it, summed from the extraction of its layout and lumped to ground
+        lines += ["", f"* wiring of each port net, from {wires_source}"]
+        for net in names:
+            if net in ("VDD", "VSS"):
+                continue
+            if net not in wires:
+                raise SystemExit(f"gen_array: the extraction has no wiring on {net}")
+            lines.append(f"cwire_{net.lower()} {net} VSS {wires[net]:.4g}f")
 
     lines += ["", ".ends clire_array" if rows is None else ".ends clire_array_slice", ""]
     return "\n".join(lines)
@@ -131,9 +148,13 @@ def main(argv=None):
     parser.add_argument("output", nargs="?", type=Path,
                         default=Path(__file__).resolve().parent.parent / "spice" / "clire_array.spice")
     parser.add_argument("--rows", help="keep only these rows, with commas between them, as clire_array_slice")
+    parser.add_argument("--wires", type=Path, help="extracted netlist of the drawn array, whose wiring a slice carries")
     args = parser.parse_args(argv)
     rows = None if args.rows is None else [int(row) for row in args.rows.split(",")]
-    args.output.write_text(netlist(rows))
+    if rows is not None and args.wires is None:
+        parser.error("a slice needs --wires, the extracted netlist of the drawn array")
+    wires = extracted_wiring(args.wires) if rows is not None else None
+    args.output.write_text(netlist(rows, wires, args.wires.name if args.wires else ""))
     return 0
 
 
