@@ -7,7 +7,7 @@ CLIRE cell: write, 20 us hold and read current on the schematic slice of the arr
 .option gmin=1e-15 abstol=1e-15 chgtol=1e-17 reltol=1e-4
 
 .param tedge=100p
-.param tdata=3n tfall=10n twen=10.3n tpulse=4n trise=20n tflip=20.3n thold=25n
+.param tdata=3n tfall=10n trise=20n tflip=20.3n thold=25n
 .param tstep_rbl=11n
 .param wire_control=20f
 
@@ -18,10 +18,14 @@ vclk clk_s 0 pwl(0 {vdd} {tfall} {vdd} {tfall+tedge} 0 {trise} 0 {trise+tedge} {
 rclk clk_s clk 1k
 xclock clk ckb ckn pch_n vdd 0 clire_clkbuf
 
-* write pulse on row 0
-vwen wen_s 0 pwl(0 0 {twen} 0 {twen+tedge} {vdd} {twen+tpulse} {vdd} {twen+tpulse+tedge} 0)
-rwen wen_s wen 1k
+* write pulse on row 0 from the macro's own pulse generator, write selected in this cycle only
+vwr wr_s 0 pwl(0 {vdd} {trise} {vdd} {trise+tedge} 0)
+rwr wr_s wr 1k
+xpulse ckb ckn wr wen twen win win_n vdd 0 clire_wpulse
 xwl0 vdd vdd wen wwl0 vdd 0 clire_wldrv
+cw_twen twen 0 {wire_control}
+cw_win win 0 {wire_control}
+cw_win_n win_n 0 {wire_control}
 
 * idle wordlines
 xwl1 vdd wwl1 vdd 0 clire_inv
