@@ -1,4 +1,4 @@
-CLIRE power: start-up search, then alternating writes and reads
+CLIRE power: start-up at the forced reset code, then alternating writes and reads
 .include macro.inc
 .include ../build/stim/power.spice
 

@@ -22,6 +22,9 @@ def power_mw(record, schedule, vdd):
 
 
 def figures(record, schedule, vdd):
+    first = schedule.rises[schedule.index("power")[0]]
+    if waves.value_at(waves.signal(record, "time"), waves.signal(record, "ready"), first) < vdd / 2:
+        raise waves.WaveError("READY is low at the first power cycle")
     return {"power_mw": power_mw(record, schedule, vdd)}
 
 

@@ -145,7 +145,8 @@ def trim():
 
 
 def power():
-    cycles = startup() + [Cycle("write", 0, 0xFFFF), Cycle()]
+    # the supply current does not depend on the trim code, so TRIM_FORCE skips the search
+    cycles = startup(force=True, wait=2) + [Cycle("write", 0, 0xFFFF), Cycle()]
     for pair in range(8):
         row = 1 + pair
         cycles += [Cycle("write", row, 0x5555 if pair % 2 else 0xAAAA, tag="power"), Cycle("read", row, tag="power")]

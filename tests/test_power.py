@@ -38,3 +38,18 @@ def test_short_record_fails():
     data = {name: values[: values.size // 2] for name, values in data.items()}
     with pytest.raises(waves.WaveError):
         power.power_mw(data, schedule, VDD)
+
+
+def test_ready_low_at_the_power_cycles_fails():
+    schedule = stimulus.power()
+    data = record(schedule, lambda t: np.full(t.size, -100e-6))
+    data["ready"] = np.zeros(data["time"].size)
+    with pytest.raises(waves.WaveError):
+        power.figures(data, schedule, VDD)
+
+
+def test_ready_high_gives_the_power():
+    schedule = stimulus.power()
+    data = record(schedule, lambda t: np.full(t.size, -100e-6))
+    data["ready"] = np.full(data["time"].size, VDD)
+    assert power.figures(data, schedule, VDD)["power_mw"] == pytest.approx(0.18, rel=1e-3)
