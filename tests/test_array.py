@@ -121,3 +121,22 @@ def test_layout_draws_the_schematic_timing_count():
     script = (ROOT / "layout" / "clire_array.tcl").read_text()
     drawn = re.search(r"^set timing_cells (\d+)$", script, re.MULTILINE)
     assert drawn and int(drawn.group(1)) == gen_array.TIMING_CELLS
+
+
+def test_extracted_wiring_counts_couplings_on_both_nets():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import gen_array
+    totals = gen_array.extracted_wiring(ROOT / "tests/cases/extracted_wiring.spice")
+    assert totals["RBL0"] == pytest.approx(2.75)
+    assert totals["R0BL"] == pytest.approx(2.0)
+
+
+def test_extracted_wiring_without_capacitance_fails(tmp_path):
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import gen_array
+    empty = tmp_path / "empty.spice"
+    empty.write_text(".subckt clire_array A B\n.ends\n")
+    with pytest.raises(SystemExit):
+        gen_array.extracted_wiring(empty)
+    with pytest.raises(FileNotFoundError):
+        gen_array.extracted_wiring(tmp_path / "missing.spice")
