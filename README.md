@@ -79,7 +79,7 @@ Rows of the specification:
 | trim_code | at most 1 code | 0 (tt, fs_hot), 1 (ss_cold, ff_hot), 2 (sf_cold) | every corner | same | no |
 | power | at most 0.6 mW | 0.198 mW | tt | extracted array, `signoff sim ... power --corner tt` | yes |
 
-The model, the logic bench, the reset test and the five flow rows are not built yet.
+The five rows of the control logic's flow are in the section below. The model, the logic bench and the reset test are not built yet.
 
 The project's own rows, which hold the budgets of the design reviews:
 
@@ -109,6 +109,28 @@ The project's own rows, which hold the budgets of the design reviews:
 Other figures against the plan's budgets: storage node 5.6 fF (cell bench), develop 3.08 ns, RWL fall to SAE 2.06 ns and SAE to latched data 0.61 ns (read access bench, ss_cold), search length 19 cycles to READY (15 to the final code), and the array at 2945.8 um², 11.5 um² a bit.
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending` with their figures.
+
+## Control logic flow
+
+`flow/clire_flow.py` runs the stock OpenROAD-flow-scripts flow of `$FLOW_HOME` on `rtl/clire_ctrl.sv` for sky130hd, from synthesis with Yosys and slang to routing, fill and extraction (`make finish`), in `build/flow`. `flow/config.mk` gives the flow both kit corners to repair (CORNERS of slow and fast, with a hold margin of 0.1 ns), and `flow/clire_ctrl.sdc` holds the constraints and a 5% derate, early and late, on cells and nets. After the flow, OpenSTA reads the routed netlist, the extracted SPEF and the same SDC with propagated clocks, once for each kit corner, and the script prints the worst slacks from its reports. It fails when a step exits non-zero, a report is missing or cannot be read, `check_setup` reports a problem, or a driver with a load has no parasitics. The detailed router's violation count is taken from its metrics file. The SPEF comes from the flow's single set of extraction rules, so both corners use nominal wiring.
+
+| corner | Liberty |
+|---|---|
+| slow | sky130_fd_sc_hd__ss_100C_1v60 |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 |
+| typical (power only) | sky130_fd_sc_hd__tt_025C_1v80 |
+
+The clock is 20 ns. The access and trim inputs have input delays of 5 ns (max) and 1 ns (min), because the bench drives them 5 ns after the rising edge. `sense` arrives 16 ns after the read's rising edge at the slow corner and no earlier than the falling edge, and the search samples it two cycles after that edge, so the paths from `sense` into zero_votes, result and trim are two-cycle setup paths with the hold check left at the launch edge. Every output carries 10 fF and must settle 12 ns before the next edge, which is 2 ns ahead of the falling edge that fires the wordlines.
+
+| row | limit | figure | run | met |
+|---|---|---|---|---|
+| flow_violations | 0 | 0 | `signoff sim signoff/clire.toml flow` | yes |
+| flow_setup_slow | at least 0 ns | 5.75 ns | same | yes |
+| flow_hold_slow | at least 0 ns | 0.174 ns | same | yes |
+| flow_setup_fast | at least 0 ns | 7.19 ns | same | yes |
+| flow_hold_fast | at least 0 ns | 0.189 ns | same | yes |
+
+The worst setup path at the slow corner runs from the trim register to the trim_code port. The search's path from `sense` through the vote count into result takes 11.5 ns after the 16 ns input delay, 27.5 ns in all, and meets its two-cycle bound with 12.6 ns of slack. As a single-cycle path it would miss by about 7.5 ns. The worst hold check is the removal of rst_n at the slow corner and the enable loop of a zero_votes register at the fast corner. At the typical corner the logic draws 0.506 mW (`power_typ_mw`, OpenSTA's report_power with an activity of 0.1 on every input), which is an estimate from default activities and not a simulation. The run took 1 min 23 s of wall time and about 115 CPU seconds on two threads.
 
 ## Simulation cost
 
@@ -159,7 +181,7 @@ The locked limits are copied from the specification's lock with `rsync -rl --exc
 
 ## Set-up and use
 
-The PDK (sky130A under `$PDK_ROOT`), ngspice with d_cosim and Icarus, xschem, Magic and `signoff` must be on the machine. Two commands serve a fresh machine. The first builds everything and runs the main job, the pattern bench at the typical corner. The second runs the tests.
+The PDK (sky130A under `$PDK_ROOT`), ngspice with d_cosim and Icarus, xschem, Magic, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Yosys, OpenSTA and KLayout, and `signoff` must be on the machine. Two commands serve a fresh machine. The first builds everything and runs the main job, the pattern bench at the typical corner. The second runs the tests.
 
 ```
 python3 -m pip install -r requirements.txt && make && signoff sim signoff/clire.toml pattern --corner tt
@@ -178,6 +200,7 @@ Two records are too long for CI and are make targets. `make crossings` runs each
 | `spice/` | the array (generated), the decoder, the logic wrapper and the macro top |
 | `layout/` | Magic script of the array layout |
 | `rtl/` | control logic and its d_cosim wrapper |
+| `flow/` | OpenROAD flow script, its configuration and the SDC of the control logic |
 | `benches/` | ngspice decks of the benches |
 | `clire_meas/` | stimulus writer and measurement scripts |
 | `tests/` | pytest tests of the measurement scripts |
