@@ -1,8 +1,10 @@
 * macro under test with its pin loads, shared by the macro benches
 
 * KLU solves the whole macro about a quarter faster than the default solver,
-* but not the small cell bench, which stays on the default
-.option klu
+* but not the small cell bench, which stays on the default. Bypass skips the
+* idle devices of the array and decoder, which saves 15 to 30 per cent and moved
+* no figure by more than a millivolt or a bit (compared in the design failures).
+.option klu bypass=1
 
 .include ../spice/clire.spice
 .include ../spice/clire_decoder.spice

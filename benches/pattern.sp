@@ -6,8 +6,6 @@ CLIRE pattern: start-up trim, then checkerboard and inverse written and read ove
 
 .control
 set num_threads=1
-* bits and edges only, so the truncation tolerance of a plain ngspice run is restored here
-set xtrtol=7
 save v(ready) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8)
 + v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xdut.wwl0) v(xdut.wwl1)
 + v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8)

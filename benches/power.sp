@@ -6,8 +6,6 @@ CLIRE power: start-up at the forced reset code, then alternating writes and read
 
 .control
 set num_threads=1
-* times, bits and supply charge only, so the truncation tolerance of a plain ngspice run is restored here
-set xtrtol=7
 save v(ready) i(vsupply)
 run
 * analysis time and peak size, for the cost records

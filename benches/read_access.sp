@@ -6,8 +6,6 @@ CLIRE read access: zeros, ones, zeros and a single one written to the far row an
 
 .control
 set num_threads=1
-* times, bits and supply charge only, so the truncation tolerance of a plain ngspice run is restored here
-set xtrtol=7
 save v(xdut.rwl15) v(xdut.s15) v(xdut.sb15) v(xdut.share_n) v(xdut.iso) v(xdut.sae) v(xdut.ref_a)
 + v(xdut.ref_b) v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5)
 + v(xdut.rbl6) v(xdut.rbl7) v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11) v(xdut.rbl12)

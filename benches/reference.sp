@@ -6,6 +6,9 @@ CLIRE reference: the start-up search, then a read at the searched code and one a
 
 .control
 set num_threads=1
+* The sampled inputs follow the isolation kick within picoseconds, and at xtrtol 3 the sixteen
+* identical amplifiers of one run spread over 25 mV, so the XSPICE default of 1 is kept here.
+set xtrtol=1
 save v(xdut.rwl5) v(xdut.share_n) v(xdut.iso) v(xdut.sae) v(xdut.ref_a) v(xdut.ref_b) v(xdut.rbl0)
 + v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5) v(xdut.rbl6) v(xdut.rbl7)
 + v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11) v(xdut.rbl12) v(xdut.rbl13) v(xdut.rbl14)

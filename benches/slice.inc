@@ -1,7 +1,7 @@
 * slice of the macro: rows 0, 1 and 5 drawn as cells, the others standing in
 * by their idle devices (build/spice, made by make from the array script)
 
-.option klu
+.option klu bypass=1
 
 .include ../build/spice/clire_slice.spice
 .include ../spice/clire_decoder.spice

@@ -128,3 +128,12 @@ A failed measure gave a passing figure
 
 One level out of range voided a sample
    A sample whose offset at vdd exceeded the 40 mV staircase lost all its figures. That level is now left out of the sample and the others are printed.
+
+Reference slice without the array's wiring
+   The slice of the reference bench carried the wire estimates that the whole array had before its layout was extracted, 6 fF on a data read bitline and 12 fF on a half, against 8.2 fF and 26.3 fF in the extraction. The half then held less than three data lines, and a half holding ones fell 16 mV further than a data line holding a 1 (tt, no mismatch). The search trims REF onto the data lines of rows 0 and 1, so it moved REF about 8 mV above the replicas' midpoint, and the trimmed error was 29.7 mV against 12.8 mV with the extracted wiring (same run settings). make now extracts the drawn array's capacitance with Magic and the slices carry each port net's extracted wiring, lumped to ground. The slice of the retention bench with writes gets the same wiring, and its margins moved from 101.2 and 221.5 mV to 90.6 and 200.8 mV (ff_hot, 1.62 and 1.98 V).
+
+Cell bench wrote with a shorter pulse than the macro
+   The cell bench raised its write wordline for a typed 4 ns, against the 6.0 ns that clire_wpulse gives at ss_cold, and with the extracted wordline wiring the stored 1 came out at 0.7998 V against its 0.8 V row. The bench now takes the pulse from clire_wpulse, and the stored 1 is 0.822 V (ss_cold, 1.62 V).
+
+Pattern misread at fs_hot from the truncation tolerance
+   The pattern bench ran with xtrtol 7, and at fs_hot 111 bits read wrong, mostly zeros as ones. The amplifier inputs of a failing read were 32 mV apart on the right side 0.7 ns after SAE began, and X1, X2, OUTP and OUTN were moving the right way. Two reads whose waveforms agreed to 1 mV up to that point then resolved opposite ways, with steps of 0.1 ns or more through the regeneration. With xtrtol 3 the same bench read all 512 bits at fs_hot.
