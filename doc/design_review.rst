@@ -103,8 +103,8 @@ Second review
    * - R2-4
      - serious
      - A decision of the search must be latched, counted and registered within about 4 ns of the slow corner's amplifier outputs, and neither ngspice nor the flow would see a miss.
-     - Each calibration read has two cycles to decide, so the amplifier outputs are sampled one full cycle after the read. The logic comment marks these paths as two-cycle paths for the flow.
-     - Trim bench at every corner (rows trim_settle and trim_code). The flow, which must constrain these paths, is not built yet and is listed in ``signoff/pending``.
+     - The amplifier outputs of a calibration read go straight into a capture register at the end of the read's cycle, about 4 ns after they arrive at the slow corner, and are counted and decided in the cycles that follow. The first cut gave each read two cycles and timed these paths as two-cycle paths.
+     - Trim bench at every corner (rows trim_settle and trim_code), and the flow bench, which times ``sense`` into the capture register as a one-cycle path at the slow and fast corners.
 
 Review of the first cut
 -----------------------

@@ -21,11 +21,8 @@ set_input_delay -clock clk -min 1 $other_inputs
 set_input_delay -clock clk -max 16 $sense_inputs
 set_input_delay -clock clk -min 10 $sense_inputs
 
-# The search samples sense two cycles after the read's rising edge, and only
-# zero_votes, result and trim take it.
-set search_registers [get_cells {zero_votes[* result[* trim[*}]
-set_multicycle_path 2 -setup -from $sense_inputs -to $search_registers
-set_multicycle_path 1 -hold -from $sense_inputs -to $search_registers
+# The search takes sense into its capture register at the end of the read's
+# own cycle, so sense is timed as a one-cycle path with no exception.
 
 # The macro's inverters take the outputs in the high phase, and the wordlines
 # fire on the falling edge. Outputs must settle by 8 ns, 2 ns ahead of it.

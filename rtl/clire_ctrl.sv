@@ -23,44 +23,50 @@ module clire_ctrl (
 );
 
   localparam logic [4:0] OnesWrite = 5'd1;
-  localparam logic [4:0] LastStep = 5'd18;
+  localparam logic [4:0] LastStep = 5'd14;
 
   logic [4:0] step;
   logic [3:0] result;
   logic [3:0] probe;
   logic [4:0] zero_votes;
+  logic [15:0] sense_q;
 
   // search schedule
   // Step 0 writes row 0 with zeros and step 1 writes row 1 with ones, each
-  // with its replicas at the same level. From step 2 every bit takes four
-  // steps: launch a read of row 0, wait, count its votes and launch a read
-  // of row 1, wait. The first step of the next bit decides on the votes of
-  // both reads together, so the code is rounded once, by the half-step
+  // with its replicas at the same level. From step 2 every bit takes three
+  // steps: launch a read of row 0, launch a read of row 1, count the votes
+  // of row 0. The first step of the next bit decides on the votes of both
+  // reads together, so the code is rounded once, by the half-step
   // capacitor, and never again by a mean.
   logic [1:0] phase;
   logic cal_write, cal_read, count, decide, skip, busy;
 
   assign busy = !ready && !skip;
-  assign phase = 2'(step - 5'd2);
   assign skip = !ready && step == 5'd0 && trim_force;
   assign cal_write = busy && step < 5'd2;
-  assign cal_read = busy && step >= 5'd2 && step < LastStep && !phase[0];
+  assign cal_read = busy && step >= 5'd2 && step < LastStep && phase != 2'd2;
   assign count = busy && step >= 5'd2 && phase == 2'd2;
   assign decide = busy && step > 5'd2 && phase == 2'd0;
 
+  // sense capture
+  // The latched outputs of a read arrive about 16 ns after its rising edge
+  // at the slow corner and change again in the next read, so they are taken
+  // at the end of the read's own cycle, a one-cycle path.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      sense_q <= '0;
+    else if (!ready)
+      sense_q <= sense;
+  end
+
   // sense majority
-  // Multicycle path: sense is taken at the end of the cycle after the read
-  // that fired the amplifiers, two cycles after the read's rising edge. The
-  // paths from sense into zero_votes, result and trim must be constrained as
-  // two-cycle setup paths, because the latched outputs arrive about 16 ns
-  // into the read cycle at the slow corner.
   logic [4:0] ones;
   logic too_high;
 
   always_comb begin
     ones = '0;
     for (int i = 0; i < 16; i++)
-      ones = ones + 5'(sense[i]);
+      ones = ones + 5'(sense_q[i]);
   end
 
   // 32 amplifiers vote, a tie keeps the bit
@@ -95,6 +101,7 @@ module clire_ctrl (
     if (!rst_n) begin
       ready <= 1'b0;
       step <= '0;
+      phase <= '0;
       result <= '0;
       probe <= 4'b1000;
       zero_votes <= '0;
@@ -103,6 +110,8 @@ module clire_ctrl (
         ready <= 1'b1;
       if (!ready)
         step <= step + 5'd1;
+      if (busy && step >= 5'd2)
+        phase <= phase == 2'd2 ? 2'd0 : phase + 2'd1;
       if (count)
         zero_votes <= ones;
       result <= result_next;
@@ -145,7 +154,7 @@ module clire_ctrl (
       cal <= cal_read;
 
       if (access)
-        row <= ready ? addr : {3'd0, step == OnesWrite || (cal_read && phase == 2'd2)};
+        row <= ready ? addr : {3'd0, step == OnesWrite || (cal_read && phase == 2'd1)};
 
       if (load && ready) begin
         data <= din;

@@ -6,7 +6,7 @@ from clire_meas import pattern, stimulus, waves
 VDD = 1.8
 
 
-def ideal(schedule, latency=16e-9, ready_cycle=20, flip=None):
+def ideal(schedule, latency=16e-9, ready_cycle=15, flip=None):
     """Outputs as the macro should give them: each read's word from latency after its edge, held to the next read."""
     time = np.arange(0, schedule.end, 0.1e-9)
     dout = np.zeros((16, time.size))
@@ -25,7 +25,7 @@ def ideal(schedule, latency=16e-9, ready_cycle=20, flip=None):
 
 def test_all_correct():
     schedule = stimulus.pattern()
-    assert pattern.bits_correct(ideal(schedule), schedule, VDD) == (512, 20)
+    assert pattern.bits_correct(ideal(schedule), schedule, VDD) == (512, 15)
 
 
 def test_one_wrong_bit_in_either_pattern():

@@ -50,7 +50,7 @@ The array, with its precharge row, replicas and timing column, is drawn in Magic
 | TC0 to TC3 | output | 4 | trim code in use |
 | VDD, VSS | supply | | 1.62 to 1.98 V |
 
-Rows 0 and 1 are overwritten by the start-up search. A read issued in one cycle is sensed in the low phase of that cycle. The search writes row 0 with all zeros and row 1 with all ones, each with its replicas at the same level, and then decides each of the four code bits on a read of row 0 and a read of row 1 together, by the majority of the 32 amplifier outputs. The half-step capacitor in every calibration read makes the search round to the nearest code, and no mean of two codes rounds it a second time. Each calibration read has two cycles to be decided, so one bit takes four cycles and the search ends 19 cycles after the reset release.
+Rows 0 and 1 are overwritten by the start-up search. A read issued in one cycle is sensed in the low phase of that cycle. The search writes row 0 with all zeros and row 1 with all ones, each with its replicas at the same level, and then decides each of the four code bits on a read of row 0 and a read of row 1 together, by the majority of the 32 amplifier outputs. The half-step capacitor in every calibration read makes the search round to the nearest code, and no mean of two codes rounds it a second time. The amplifier outputs of each calibration read are taken into a capture register at the end of the read's own cycle and counted in the next, so the reads of row 0 and row 1 go out back to back, one bit takes three cycles and the search ends 15 cycles after the reset release.
 
 In ngspice the control logic runs in Icarus through d_cosim. The Icarus interface of d_cosim carries each port in one 32-bit word, so the 45 inputs and 34 outputs are split over two input and two output vectors, each in declaration order. Every pin passes one real inverter on each side of its bridge, and every bridge has an explicit delay and edge.
 
@@ -106,7 +106,7 @@ The project's own rows, which hold the budgets of the design reviews:
 | sense_input_cap | at most 3 fF | 2.83 fF | tt | same | yes |
 | sense_enable_to_q | at most 1 ns | 0.95 ns | ss_cold | same | yes |
 
-Other figures against the plan's budgets: storage node 5.6 fF (cell bench), develop 3.08 ns, RWL fall to SAE 2.06 ns and SAE to latched data 0.61 ns (read access bench, ss_cold), search length 19 cycles to READY (15 to the final code), and the array at 2945.8 um², 11.5 um² a bit.
+Other figures against the plan's budgets: storage node 5.6 fF (cell bench), develop 3.08 ns, RWL fall to SAE 2.06 ns and SAE to latched data 0.61 ns (read access bench, ss_cold), search length 15 cycles to READY, and the array at 2945.8 um², 11.5 um² a bit.
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending` with their figures.
 
@@ -120,7 +120,7 @@ Rows that are not met, and parts that are not built, are listed in `signoff/pend
 | fast | sky130_fd_sc_hd__ff_n40C_1v95 |
 | typical (power only) | sky130_fd_sc_hd__tt_025C_1v80 |
 
-The clock is 20 ns. The access and trim inputs have input delays of 5 ns (max) and 1 ns (min), because the bench drives them 5 ns after the rising edge. `sense` arrives 16 ns after the read's rising edge at the slow corner and no earlier than the falling edge, and the search samples it two cycles after that edge, so the paths from `sense` into zero_votes, result and trim are two-cycle setup paths with the hold check left at the launch edge. Every output carries 10 fF and must settle 12 ns before the next edge, which is 2 ns ahead of the falling edge that fires the wordlines.
+The clock is 20 ns. The access and trim inputs have input delays of 5 ns (max) and 1 ns (min), because the bench drives them 5 ns after the rising edge. `sense` arrives 16 ns after the read's rising edge at the slow corner and no earlier than the falling edge, and the search takes it into its capture register at the end of that cycle, so it is timed as a one-cycle path with no exception. Every output carries 10 fF and must settle 12 ns before the next edge, which is 2 ns ahead of the falling edge that fires the wordlines.
 
 | row | limit | figure | run | met |
 |---|---|---|---|---|
