@@ -4,6 +4,10 @@ CLIRE pattern: start-up trim, then checkerboard and inverse written and read ove
 
 .tran 100p {stimulus_end} 0 1n
 
+* bits, edges and supply charge only: a relative tolerance of 2e-3 saves a quarter of the run and
+* read every bit of the pattern at fs_hot, as 1e-3 did (compared in the design failures)
+.option reltol=2e-3
+
 .control
 set num_threads=1
 save v(ready) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8)

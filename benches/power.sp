@@ -4,6 +4,10 @@ CLIRE power: start-up at the forced reset code, then alternating writes and read
 
 .tran 100p {stimulus_end} 0 1n
 
+* bits, edges and supply charge only: a relative tolerance of 2e-3 saves a quarter of the run and
+* read every bit of the pattern at fs_hot, as 1e-3 did (compared in the design failures)
+.option reltol=2e-3
+
 .control
 set num_threads=1
 save v(ready) i(vsupply)

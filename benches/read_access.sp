@@ -4,6 +4,10 @@ CLIRE read access: zeros, ones, zeros and a single one written to the far row an
 
 .tran 50p {stimulus_end} 0 1n
 
+* bits, edges and supply charge only: a relative tolerance of 2e-3 saves a quarter of the run and
+* read every bit of the pattern at fs_hot, as 1e-3 did (compared in the design failures)
+.option reltol=2e-3
+
 .control
 set num_threads=1
 save v(xdut.rwl15) v(xdut.s15) v(xdut.sb15) v(xdut.share_n) v(xdut.iso) v(xdut.sae) v(xdut.ref_a)

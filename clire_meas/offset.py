@@ -2,14 +2,19 @@
 
 import sys
 
+import numpy as np
+
 from . import post, waves
 
 # slot timing, mirrored by benches/offset.sp
 PERIOD = 5e-9
 EDGE = 100e-12
 
-# common levels in the order the deck runs them, each named by its deck parameter level_NAME
-LEVELS = ("vdd", "fresh", "low")
+# common levels in the order the deck runs them, each named by its deck parameter level_NAME.
+# A mismatch sample runs the first alone, which gives the latch offset row its figure.
+LEVELS = ("fresh", "vdd", "low")
+SAMPLED_LEVELS = 1
+TOP = "vdd"
 
 # slot 0 measures the input capacitance at the top level, then one decision a slot
 CAP_STEP_MV = 100.0
@@ -46,15 +51,20 @@ def continued(words):
     return "\n".join("+ " + " ".join(words[start:start + 6]) for start in range(0, len(words), 6))
 
 
+def stop_time(levels):
+    """End of the run that holds the first 'levels' common levels, just after the last read."""
+    return section_start(levels) + 2e-9
+
+
 def pwl():
     """The RBL and REF sources of the deck, as continuation lines."""
-    top = LEVELS[0]
-    rbl = [(0.0, top, -CAP_STEP_MV), (1e-9, top, -CAP_STEP_MV), (1e-9 + EDGE, top, 0.0)]
-    ref = [(0.0, top)]
+    rbl = [(0.0, TOP, -CAP_STEP_MV), (1e-9, TOP, -CAP_STEP_MV), (1e-9 + EDGE, TOP, 0.0)]
+    ref = [(0.0, TOP)]
     for index, name in enumerate(LEVELS):
         start = section_start(index)
-        if index:
-            ref += [(start, LEVELS[index - 1]), (start + EDGE, name)]
+        before = LEVELS[index - 1] if index else TOP
+        if before != name:
+            ref += [(start, before), (start + EDGE, name)]
         for slot, level in enumerate(levels_mv()):
             rbl += [(start + slot * PERIOD, rbl[-1][1], rbl[-1][2]), (start + slot * PERIOD + EDGE, name, level)]
     rbl_words = [f"{round(time * 1e9, 3):g}n {{level_{name}{level / 1000:+.3f}}}" for time, name, level in rbl]
@@ -147,13 +157,24 @@ def enable_to_q_ns(record, vdd, index):
     return max(delays)
 
 
+def levels_run(record):
+    """The common levels that the run holds: the first alone in a mismatch sample, else all three."""
+    sampled = waves.signal(record, "sampled")
+    if np.all(sampled > 0.5):
+        return LEVELS[:SAMPLED_LEVELS]
+    if np.all(sampled < 0.5):
+        return LEVELS
+    raise waves.WaveError("the sample flag of the deck changes during the run")
+
+
 def figures(record, vdd):
     found = decisions(record, vdd)
+    levels = levels_run(record)
     size = len(levels_mv())
-    if len(found) != size * len(LEVELS):
-        raise waves.WaveError(f"{len(found)} decisions, not {size * len(LEVELS)}")
+    if len(found) != size * len(levels):
+        raise waves.WaveError(f"{len(found)} decisions, not {size * len(levels)}")
     result = {}
-    for index, name in enumerate(LEVELS):
+    for index, name in enumerate(levels):
         # a mismatch sample can put one level's offset beyond the staircase and leave the others inside it
         try:
             offset, resolved = offset_mv(found[index * size:(index + 1) * size])
@@ -166,8 +187,8 @@ def figures(record, vdd):
         if delay is not None:
             result[f"sae_to_q_{name}_ns"] = delay
     # a sample whose offset exceeds 5 mV resolves a 5 mV step the other way and has no delay to print
-    delays = [result.get(f"sae_to_q_{name}_ns") for name in LEVELS]
-    if None not in delays:
+    delays = [result.get(f"sae_to_q_{name}_ns") for name in levels]
+    if None not in delays and levels == LEVELS:
         result["sae_to_q_ns"] = max(delays)
     if "offset_fresh_mv" in result:
         result["latch_offset_mv"] = result["offset_fresh_mv"]

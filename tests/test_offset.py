@@ -44,7 +44,7 @@ def record(thresholds=(0.4, 0.4, 0.4), answers=None, undecided=None, kicks=((0.0
         answer = answers[slot - 1] if answers is not None else level + drift_mv < thresholds[index]
         q[time >= start + 1.75e-9 + latch_delay] = 0.5 if slot == undecided else float(answer)
     return {"time": time, "rbl": rbl, "ref": ref, "iso": iso, "sae": sae, "q": VDD * q, "qb": VDD * (1 - q),
-            "xdut.gp": rbl + lift_rbl, "xdut.gn": ref + lift_ref}
+            "xdut.gp": rbl + lift_rbl, "xdut.gn": ref + lift_ref, "sampled": np.zeros(time.size)}
 
 
 def answers_for(thresholds):
@@ -96,7 +96,7 @@ def test_enable_to_q_is_the_slower_latch_of_each_level():
 
 
 def test_no_enable_to_q_when_a_check_goes_the_same_way():
-    found = offset.figures(record((7.3, 0.4, 0.4)), VDD)
+    found = offset.figures(record((0.4, 7.3, 0.4)), VDD)
     assert "sae_to_q_vdd_ns" not in found and "sae_to_q_ns" not in found
     assert "sae_to_q_fresh_ns" in found
 
@@ -127,7 +127,7 @@ def test_swapped_outputs_fail():
         offset.figures(waveform, VDD)
 
 
-@pytest.mark.parametrize("thresholds, outside", [((60, 0, 0), "vdd"), ((0, -60, 0), "fresh")])
+@pytest.mark.parametrize("thresholds, outside", [((0, 60, 0), "vdd"), ((-60, 0, 0), "fresh")])
 def test_offset_outside_the_staircase_leaves_that_level_out(thresholds, outside):
     size = len(offset.levels_mv())
     index = offset.LEVELS.index(outside)
@@ -206,8 +206,50 @@ def test_deck_levels_and_section_length():
     assert offset.section_start(1) == pytest.approx((1 + len(offset.levels_mv())) * offset.PERIOD)
 
 
+def sampled_record(thresholds=(0.4, 0.4, 0.4)):
+    slots = [(name, level) for name in offset.LEVELS[:offset.SAMPLED_LEVELS] for level in offset.levels_mv()]
+    waveform = record(thresholds, slots=slots)
+    waveform["sampled"] = np.ones(waveform["time"].size)
+    return waveform
+
+
+def test_a_mismatch_sample_runs_the_fresh_level_alone():
+    found = offset.figures(sampled_record((-7.3, 0.4, 0.4)), VDD)
+    assert found["latch_offset_mv"] == pytest.approx(-7.5, abs=0.01)
+    assert found["offset_fresh_mv"] == found["latch_offset_mv"]
+    assert not any("vdd" in name or "low" in name for name in found)
+    assert "sae_to_q_ns" not in found
+
+
+def test_a_sample_flag_with_all_levels_fails():
+    waveform = record()
+    waveform["sampled"] = np.ones(waveform["time"].size)
+    with pytest.raises(waves.WaveError, match="decisions"):
+        offset.figures(waveform, VDD)
+
+
+def test_a_changing_sample_flag_fails():
+    waveform = record()
+    waveform["sampled"][waveform["time"] > 100e-9] = VDD
+    with pytest.raises(waves.WaveError, match="flag"):
+        offset.figures(waveform, VDD)
+
+
+def test_a_missing_sample_flag_fails():
+    waveform = record()
+    del waveform["sampled"]
+    with pytest.raises(waves.WaveError):
+        offset.figures(waveform, VDD)
+
+
+def test_deck_stops_after_the_levels_it_runs():
+    deck = DECK.read_text()
+    short, full = offset.stop_time(offset.SAMPLED_LEVELS), offset.stop_time(len(offset.LEVELS))
+    assert f".param offset_stop={{MC_MM_SWITCH > 0.5 ? {short * 1e9:g}e-9 : {full * 1e9:g}e-9}}" in deck
+
+
 def write_record(folder, waveform):
-    names = ["time", "v(rbl)", "v(ref)", "v(iso)", "v(sae)", "v(q)", "v(qb)", "v(xdut.gp)", "v(xdut.gn)"]
+    names = ["time", "v(rbl)", "v(ref)", "v(iso)", "v(sae)", "v(q)", "v(qb)", "v(xdut.gp)", "v(xdut.gn)", "v(sampled)"]
     table = np.column_stack([waveform[name[2:-1] if name.startswith("v(") else name] for name in names])
     np.savetxt(folder / "offset.dat", table, header=" ".join(names), comments="")
 
@@ -219,7 +261,7 @@ def run_script(folder):
 
 
 def test_script_prints_figures(tmp_path):
-    write_record(tmp_path, record((-7.3, 4.2, 0.4)))
+    write_record(tmp_path, record((4.2, -7.3, 0.4)))
     done = run_script(tmp_path)
     assert done.returncode == 0, done.stderr
     for line in ("offset_vdd_mv = -7.5000", "offset_fresh_mv = 4.5000", "offset_low_mv = 0.5000",
