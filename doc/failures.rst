@@ -137,3 +137,23 @@ Cell bench wrote with a shorter pulse than the macro
 
 Pattern misread at fs_hot from the truncation tolerance
    The pattern bench ran with xtrtol 7, and at fs_hot 111 bits read wrong, mostly zeros as ones. The amplifier inputs of a failing read were 32 mV apart on the right side 0.7 ns after SAE began, and X1, X2, OUTP and OUTN were moving the right way. Two reads whose waveforms agreed to 1 mV up to that point then resolved opposite ways, with steps of 0.1 ns or more through the regeneration. With xtrtol 3 the same bench read all 512 bits at fs_hot.
+
+Reference figure inside the truncation error
+   With xtrtol 3 the sixteen amplifiers of one run, identical but for their place, sampled references spread over 25.8 mV at tt with no mismatch, against 4.9 mV at the XSPICE default of 1, so the bench's figure sat inside the integration error. The reference bench on the slice at tt (no mismatch, extracted wiring, the search of the time with four cycles a bit) gave, untrimmed and trimmed, with the time of one run:
+
+   ========================================  ==========  ===========  =============
+   setting                                   untrimmed   trimmed      CPU
+   ========================================  ==========  ===========  =============
+   trapezoidal, xtrtol 1                     6.12 mV     6.90 mV      3 min 18 s
+   trapezoidal, xtrtol 1, bypass             5.84 mV     0.01 mV      2 min 14 s
+   Gear, xtrtol 1                            9.04 mV     10.46 mV     4 min 37 s
+   Gear, xtrtol 1, bypass                    6.27 mV     10.49 mV     3 min 0 s
+   Gear, xtrtol 3                            11.12 mV    7.02 mV      3 min 23 s
+   Gear, xtrtol 3, bypass                    9.26 mV     -0.42 mV     2 min 36 s
+   trapezoidal, xtrtol 3                     12.47 mV    12.82 mV     2 min 4 s
+   trapezoidal, xtrtol 3, bypass             7.50 mV     16.34 mV     1 min 11 s
+   Gear, xtrtol 7                            11.49 mV    1.86 mV      2 min 20 s
+   trapezoidal, xtrtol 7                     7.87 mV     47.97 mV     1 min 37 s
+   ========================================  ==========  ===========  =============
+
+   The untrimmed error of the tighter settings lies between 5.8 and 9.3 mV, and the trimmed error moves by a whole code where a decision of the search sits near a tie. The reference bench now runs at the XSPICE default with device bypass. On the trim bench at tt with bypass, xtrtol 3 and 1 found the same code (7, the sweep's best) and searched errors of 2.29 and -1.39 mV (6.3 and 8.9 CPU minutes), and xtrtol 3 without bypass in CI gave 2.21 mV, so the trim bench keeps xtrtol 3 with bypass. On the pattern bench at fs_hot every setting with xtrtol 3 or 5 read all 512 bits: 14.5 CPU minutes without bypass, 12.4 with bypass, 10.5 with bypass and xtrtol 5, and 9.3 with bypass and reltol 2e-3, whose fresh-1 swings were 182 to 244 mV against 186 to 240 mV. The pattern, read access and power benches, whose figures are bits, edges and supply charge, run with bypass and reltol 2e-3. On the offset bench bypass moved the offsets at tt from 3.74, 0.68 and -0.38 mV to 3.77, -0.22 and -0.19 mV (vdd, fresh and low levels) and at ff_hot from 10.02, 3.95 and 0.89 mV to 9.11, 4.07 and 0.97 mV, and saved 15 per cent. A step ceiling of 50 ps there in place of 10 ps moved the ff_hot offset at vdd from 10.0 to 24.1 mV and was not taken.
