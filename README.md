@@ -78,8 +78,10 @@ Rows of the specification:
 | trim_settle | at most 64 cycles | 15 to 19 cycles | every corner | extracted array, `signoff sim ... trim`, one run a corner | yes |
 | trim_code | at most 1 code | 0 (tt, fs_hot), 1 (ss_cold, ff_hot), 2 (sf_cold) | every corner | same | no |
 | power | at most 0.6 mW | 0.198 mW | tt | extracted array, `signoff sim ... power --corner tt` | yes |
+| logic_bench | 0 failures | 0 in 65 runs | tt | behavioural model, parameters from block simulations, `signoff sim ... logic` | yes |
+| logic_reset | 0 unknown outputs | 0 of 34 output bits | none | control logic alone in Icarus, same run | yes |
 
-The model, the logic bench, the reset test and the five flow rows are not built yet.
+The model and the five flow rows are not built yet.
 
 The project's own rows, which hold the budgets of the design reviews:
 
@@ -110,6 +112,27 @@ Other figures against the plan's budgets: storage node 5.6 fF (cell bench), deve
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending` with their figures.
 
+## Control logic bench
+
+The logic bench (`tb/clire_ctrl_tb.sv`, run by `clire_meas/logic.py`) places `clire_model`, which holds `rtl/clire_ctrl.sv` around the behavioural core, under a 50 MHz clock and counts its own failures. Its parameters are written by the model's block simulations at tt. The bench then runs once for each added reference error (`ref_error`) from -7.5 to +8.5 trim steps in quarter steps, which reaches one step past either end of the trim. The best code is the one whose REF, in a normal read, lies closest to the replica midpoint, (code - 8) x trim_step + ref_error. Inputs change on falling edges, and a read taken at one rising edge is compared 1 ns after the next one, because DOUT is valid before that edge and holds until the next read latches.
+
+| check | pass condition |
+|---|---|
+| search after a reset release | READY within 64 cycles, TC within one code of the best code |
+| accesses before READY | a random access in every cycle of the search changes no row and does not move the code |
+| reads and writes after READY | every row written with fixed words and fixed-seed random words reads back, also when read at the edge after its write and back to back |
+| reset in the search | READY low at once, then the search settles again as above |
+| reset in a write | the same, before and after the core takes the write, and every other row keeps its word |
+| TRIM_FORCE after READY | TC shows TV at the next edge, and rows 0 and 1 (which the search leaves at one level with their replicas) read all ones at code 15 and all zeros at code 0 where the shift exceeds 5 offset sigmas and 2 steps |
+| release of TRIM_FORCE | TC returns to the searched code at the next edge, with READY high and no new search |
+| TRIM_FORCE at the reset release | READY at the first edge with TC at TV, rows 0 and 1 unchanged, and code 8 once released |
+
+A row that the search or an interrupted write may have changed is not compared until it is written again. Every run ends with a summary line, and any other line, a missing summary, a compile error or a run that exceeds 3000 cycles makes the bench exit non-zero.
+
+The reset test (`tb/clire_ctrl_reset_tb.sv`) holds `clire_ctrl` alone in reset with every input and the clock unknown, then with the clock running and the other inputs unknown up to the first edge, then through 16 resets at fixed-seed random inputs at points in and after the search. It counts the output bits that are X or Z in any sample during or after reset. The planted fault `tests/faults/trim_from_current_state.patch` loads the trim register from the search state instead of its next value, and the bench counts 308 failures on it (codes two or more from the best in 32 of the 65 runs, and TC changing after READY).
+
+The parameters that the model function writes set offset_sigma to 0, so the bench runs with ideal amplifiers and the searched code equals the best code in every run.
+
 ## Simulation cost
 
 ngspice prints its analysis time and peak size at the end of every run (`rusage` in every deck). The figures below are read from those lines in the clean-clone `.ci/run`, where signoff ran up to eight at once on an 8-core machine. Runs beside ten others took up to twice as long, and the same pattern run took 10.6 CPU minutes with three at once.
@@ -126,6 +149,7 @@ ngspice prints its analysis time and peak size at the end of every run (`rusage`
 | lines | 5 corners | 0.5 to 0.7 | 1.60 GB |
 | cell (slice) | 3 | 0.05 to 0.07 | 0.50 GB |
 | offset | 5 corners and 30 samples | 0.6 to 0.7 (its own runs) | small |
+| logic | 1 | 1.0 (its own run, block simulations and 65 Icarus runs) | small |
 | refgen | 5 corners | 0.15 (its own runs) | small |
 | array (clire_array.toml) | 2 supplies, with DRC and LVS | about 0.6 | small |
 
@@ -178,6 +202,7 @@ Two records are too long for CI and are make targets. `make crossings` runs each
 | `spice/` | the array (generated), the decoder, the logic wrapper and the macro top |
 | `layout/` | Magic script of the array layout |
 | `rtl/` | control logic and its d_cosim wrapper |
+| `tb/` | Icarus benches of the control logic |
 | `benches/` | ngspice decks of the benches |
 | `clire_meas/` | stimulus writer and measurement scripts |
 | `tests/` | pytest tests of the measurement scripts |
