@@ -64,21 +64,17 @@ def code_at(record, when, vdd):
     return sum((reads.level(record, pin, when) > vdd / 2) << bit for bit, pin in enumerate(CODE_PINS))
 
 
-def figures(record, schedule, vdd):
+def searched_read(record, schedule, vdd):
+    """Times of the read at the searched code."""
     searched = [read for read in schedule.reads() if schedule.cycles[read[0]].tag == "searched"]
     if len(searched) != 1:
         raise waves.WaveError("the schedule has no single searched read")
     cycle, row, _ = searched[0]
-    times = reads.events(record, schedule, cycle, row, vdd)
-    code = code_at(record, times["sae"], vdd)
+    return reads.events(record, schedule, cycle, row, vdd)
 
-    # the code is read 2 ns after every edge from the reset release to the searched read
-    release = schedule.release()
-    edges = [rise for rise in schedule.rises if release < rise < times["start"]]
-    codes = [code_at(record, rise + 2e-9, vdd) for rise in edges]
-    changes = [index for index in range(1, len(codes)) if codes[index] != codes[index - 1]]
-    settle_cycles = changes[-1] + 1 if changes else 1
 
+def sweep(record, schedule, vdd):
+    """{code: reference error in mV} over the 16 forced-code reads."""
     errors = {}
     for index in range(16):
         forced = schedule.index(f"code{index}")
@@ -89,6 +85,21 @@ def figures(record, schedule, vdd):
         if shown != index:
             raise waves.WaveError(f"trim_code shows {shown} in the read forced to code {index}")
         errors[index] = reads.reference_error_mv(record, read_times)
+    return errors
+
+
+def figures(record, schedule, vdd):
+    times = searched_read(record, schedule, vdd)
+    code = code_at(record, times["sae"], vdd)
+
+    # the code is read 2 ns after every edge from the reset release to the searched read
+    release = schedule.release()
+    edges = [rise for rise in schedule.rises if release < rise < times["start"]]
+    codes = [code_at(record, rise + 2e-9, vdd) for rise in edges]
+    changes = [index for index in range(1, len(codes)) if codes[index] != codes[index - 1]]
+    settle_cycles = changes[-1] + 1 if changes else 1
+
+    errors = sweep(record, schedule, vdd)
     best = min(errors, key=lambda index: abs(errors[index]))
     return {"settle_cycles": settle_cycles, "searched_code": code, "best_code": best,
             "code_distance": abs(code - best), "searched_error_mv": reads.reference_error_mv(record, times),

@@ -8,5 +8,6 @@ mismatch: all
 	$(PYTHON) -m pip install --quiet -r requirements-plots.txt
 	signoff sim signoff/clire.toml reference offset --corner tt --samples $(MISMATCH_SAMPLES) \
 	    -j $(MISMATCH_JOBS) --out $(BUILD)/mismatch > $(BUILD)/mismatch.log 2>&1 || (tail -5 $(BUILD)/mismatch.log; exit 1)
-	$(PYTHON) scripts/mismatch.py $(BUILD)/mismatch --record doc/mismatch --plot doc/plots/mismatch.png
+	$(PYTHON) scripts/mismatch.py $(BUILD)/mismatch --record doc/mismatch
+	$(PYTHON) scripts/plots.py mismatch $(BUILD)/mismatch --source "make mismatch"
 	grep "^row" $(BUILD)/mismatch.log

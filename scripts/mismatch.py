@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Collect the per-sample figures of a sampled signoff sim run, write them as CSV and plot their histograms."""
+"""Collect the per-sample figures of a sampled signoff sim run and write them as CSV."""
 
 import argparse
 import csv
@@ -39,35 +39,16 @@ def write_csv(path, rows, names):
             writer.writerow([number, *(f"{rows[number][name]:.4f}" for name in names)])
 
 
-def plot(path, columns):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    figure, axes = plt.subplots(1, len(columns), figsize=(3.2 * len(columns), 2.6), dpi=100)
-    for axis, (label, values, limit) in zip(axes, columns):
-        axis.hist(values, bins=20, color="0.4")
-        if limit is not None:
-            axis.axvline(limit, color="k", linestyle="--", linewidth=1)
-        axis.set_xlabel(label)
-        axis.set_ylabel("samples")
-    figure.tight_layout()
-    figure.savefig(path)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=Path, help="the --out folder of signoff sim")
     parser.add_argument("--record", type=Path, required=True, help="folder for the CSV files")
-    parser.add_argument("--plot", type=Path, required=True)
     args = parser.parse_args(argv)
     args.record.mkdir(parents=True, exist_ok=True)
     reference = samples(args.folder, "reference")
     offset = samples(args.folder, "offset")
     write_csv(args.record / "reference.csv", reference, ["trimmed_error_mv", "untrimmed_error_mv", "trimmed_signed_mv"])
     write_csv(args.record / "offset.csv", offset, ["latch_offset_mv"])
-    plot(args.plot, [("reference error after trim (mV)", [row["trimmed_error_mv"] for row in reference.values()], 15),
-                     ("reference error at code 8 (mV)", [row["untrimmed_error_mv"] for row in reference.values()], None),
-                     ("latch offset (mV)", [row["latch_offset_mv"] for row in offset.values()], None)])
     return 0
 
 

@@ -60,6 +60,8 @@ A read raises RWL of the row and TWL of the timing column together. Three timing
 
 ## Results
 
+The datasheet (`doc/datasheet.rst`) is the reference for integration: pins, timing, the start-up trim, operating conditions, a table of every row generated from a sign-off run by `scripts/datasheet_table.py`, and plots drawn by `make plots`.
+
 Each figure names the run that made it, either `signoff sim` of one bench on `signoff/clire.toml` at the corner given or `signoff run` in `.ci/run`, with the kit's fixed mismatch seeds where samples are named. Macro benches (pattern, retention, read access, trim, power) simulate the extracted array with schematic periphery. The reference bench runs a schematic slice of the macro (rows 0, 1 and 5 as cells, the other rows standing in by their idle devices, and the array's wire estimates), and the cell bench the same slice. The block benches (offset, reference generator) are schematics, the lines bench holds the extracted array, and the array's own configuration is judged on its extracted layout. `signoff run` in `.ci/run` runs the same benches at the same corners and seeds.
 
 Rows of the specification:
@@ -190,7 +192,7 @@ python3 -m pip install -r requirements.txt && make check
 
 `make` netlists the xschem leaf cells into `build/xschem`, draws the array layout into `build/layout` with Magic, types the array netlist from `scripts/gen_array.py` into `spice/clire_array.spice` (generated, committed beside its script), the three-row slice of the reference and cell benches from the same script and the slice of the retention bench with writes from `scripts/gen_writes_slice.py` into `build/spice`, compiles the control logic for d_cosim into `build/logic`, and writes the bench stimuli into `build/stim`. `make check` runs pytest on the measurement scripts, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs what these use and runs `make check`.
 
-Two records are too long for CI and are make targets. `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges (`crossings/`), and its results are in `doc/crossings.rst`. `make mismatch` runs the reference and offset benches over 200 fixed-seed samples at tt and writes their figures to `doc/mismatch/` and their histograms to `doc/plots/mismatch.png` with `scripts/mismatch.py`. That record has not been made yet: 200 samples of the reference bench take about 470 CPU minutes.
+Two records are too long for CI and are make targets. `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges (`crossings/`), and its results are in `doc/crossings.rst`. `make mismatch` runs the reference and offset benches over 200 fixed-seed samples at tt and writes their figures to `doc/mismatch/` with `scripts/mismatch.py` and their histograms to `doc/plots/mismatch.png` with `scripts/plots.py`. That record has not been made yet: 200 samples of the reference bench take about 470 CPU minutes.
 
 ## Layout of the repository
 
@@ -206,5 +208,5 @@ Two records are too long for CI and are make targets. `make crossings` runs each
 | `tests/` | pytest tests of the measurement scripts |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `crossings/` | configurations of the crossing corners, which include `signoff/clire.toml` |
-| `scripts/` | generators of the array and its slices, and the mismatch record |
-| `doc/` | design review, design failures and crossings |
+| `scripts/` | generators of the array and its slices, the mismatch record, and the datasheet table and plots |
+| `doc/` | datasheet and its plots, design review, design failures and crossings |
