@@ -197,9 +197,9 @@ C {devices/lab_pin.sym} 1180 220 0 0 {name=l188 lab=TWENB}
 C {devices/lab_pin.sym} 1220 190 0 0 {name=l189 lab=TWEN}
 C {devices/lab_pin.sym} 1220 250 0 0 {name=l190 lab=VSS}
 C {devices/lab_pin.sym} 1220 220 0 0 {name=l191 lab=VSS}
-T {replica write window: two stages longer than the pulse, so replica bitlines return after the wordline is off} 0 500 0 0 0.2 0.2 {}
+T {replica write window: opens one stage after the pulse and closes two stages after it. Each replica cell is first set to the idle level of its bitline and then written, so a replica 1 always starts from 0, as a fresh data 1 does, and the bitlines return after the wordline is off} 0 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 580 0 0 {name=MPR1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 580 0 0 {name=l192 lab=CKN}
+C {devices/lab_pin.sym} -20 580 0 0 {name=l192 lab=d1}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l193 lab=VDD}
 C {devices/lab_pin.sym} 20 610 0 0 {name=l194 lab=WIN_N}
 C {devices/lab_pin.sym} 20 580 0 0 {name=l195 lab=VDD}
@@ -214,7 +214,7 @@ C {devices/lab_pin.sym} 340 550 0 0 {name=l201 lab=VDD}
 C {devices/lab_pin.sym} 340 610 0 0 {name=l202 lab=WIN_N}
 C {devices/lab_pin.sym} 340 580 0 0 {name=l203 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MNR1 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 700 0 0 {name=l204 lab=CKN}
+C {devices/lab_pin.sym} -20 700 0 0 {name=l204 lab=d1}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l205 lab=WIN_N}
 C {devices/lab_pin.sym} 20 730 0 0 {name=l206 lab=r1}
 C {devices/lab_pin.sym} 20 700 0 0 {name=l207 lab=VSS}
