@@ -175,7 +175,7 @@ Each block's shortest testbench was also run once at the crossings of these rang
 Start-up trim
 -------------
 
-The release of RST_N starts the search. It writes row 0 with all zeros and row 1 with all ones, each with both replica groups at the same level, so that the amplifiers compare REF with lines that hold the replicas' own level and see the reference error alone. Each of the four code bits is then decided, most significant first, on a calibration read of row 0 and one of row 1 by the majority of the 32 amplifier outputs. A calibration read is a normal read with a half-step capacitor stepped on REF, so the successive approximation rounds to the nearest code. Each calibration read has two cycles to be decided, so a bit takes four cycles. READY rises 19 cycles after the release, and TC0 to TC3 show the code under test while the search runs.
+The release of RST_N starts the search. It writes row 0 with all zeros and row 1 with all ones, each with both replica groups at the same level, so that the amplifiers compare REF with lines that hold the replicas' own level and see the reference error alone. Each of the four code bits is then decided, most significant first, on a calibration read of row 0 and one of row 1 by the majority of the 32 amplifier outputs. A calibration read is a normal read with a half-step capacitor stepped on REF, so the successive approximation rounds to the nearest code. The amplifier outputs of each calibration read are taken into a capture register at the end of the read's cycle, so the reads of row 0 and row 1 go out back to back and a bit takes three cycles. READY rises 15 cycles after the release, and TC0 to TC3 show the code under test while the search runs.
 
 The contents of rows 0 and 1 are lost at every reset with the search. They may be written once READY is high.
 
