@@ -27,8 +27,8 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) ab
 RETENTION_MARGIN = 0.050
 
 # write bitline levels of the read block: 0 and vdd give the written levels, the others
-# spread the stored level over the read current's range
-READ_LEVELS = ["0", "0.55", "0.62", "0.69", "0.76", "0.83", "0.90", "0.97", "{vdd}"]
+# spread the stored level over the read current's range, whatever the write loses on the way
+READ_LEVELS = ["0", "0.55", "0.62", "0.69", "0.76", "0.83", "0.90", "0.97", "1.1", "1.25", "1.4", "{vdd}"]
 
 # the read current is fitted where a line swings at least this much above the 0 column
 SWING_FLOOR = 0.01
@@ -47,7 +47,8 @@ MODEL_FINE_STEPS = 50
 TRANSISTOR_FRACTIONS = [0.25, 0.5, 0.7, 0.8, 0.85, 0.9, 0.95, 1.0, 1.05, 1.1, 1.15, 1.2, 1.3, 1.5, 2.0]
 TRANSISTOR_FINE_READS = 8
 TRANSISTOR_WIDENINGS = 2
-TRANSISTOR_MIN_HOLD = 1e-6
+TRANSISTOR_MIN_HOLD = 50e-9
+TRANSISTOR_SMALLEST_GUESS = 1e-6
 
 
 class ModelError(Exception):
@@ -342,7 +343,8 @@ def write_parameters(header, netlist, corner, vdd, folder):
 def crossing_hold(holds, margins, limit=RETENTION_MARGIN):
     """Hold at which the margin first falls to `limit`, by linear interpolation between reads.
 
-    Raises ModelError when no read falls below the limit, or when the first one already does.
+    A word that misses the limit at the first read has no retention, and gives 0. Raises
+    ModelError when no read falls below the limit.
     """
     if len(holds) != len(margins) or not holds:
         raise ModelError("holds and margins differ in number or are empty")
@@ -351,7 +353,7 @@ def crossing_hold(holds, margins, limit=RETENTION_MARGIN):
     for index, margin in enumerate(margins):
         if margin < limit:
             if index == 0:
-                raise ModelError(f"the margin is already {margin * 1e3:.1f} mV after the first hold")
+                return 0.0
             h0, h1, m0, m1 = holds[index - 1], holds[index], margins[index - 1], margins[index]
             return h0 + (m0 - limit) * (h1 - h0) / (m0 - m1)
     raise ModelError(f"the margin is still {margins[-1] * 1e3:.1f} mV after {holds[-1] * 1e6:.1f} us")
@@ -486,12 +488,16 @@ def main():
 
     model = model_retention(folder, parameters)
     checked_reads(model)
-    retention, found = transistor_retention(header, netlist, vdd, folder, extra, model["retention"])
+    guess = max(model["retention"], TRANSISTOR_SMALLEST_GUESS)
+    retention, found = transistor_retention(header, netlist, vdd, folder, extra, guess)
 
+    figures = {"retention_us": model["retention"] * 1e6, "transistor_retention_us": retention * 1e6}
+    if retention > 0:
+        figures["retention_error_pct"] = abs(model["retention"] - retention) / retention * 100
+    else:
+        print("model: the transistors miss the margin at the first read, so the error is not defined", file=sys.stderr)
     post.report({
-        "retention_us": model["retention"] * 1e6,
-        "transistor_retention_us": retention * 1e6,
-        "retention_error_pct": abs(model["retention"] - retention) / retention * 100,
+        **figures,
         "model_margin_10us_mv": model["fresh_margin"] * 1e3,
         "transistor_first_margin_mv": found[1][0] * 1e3,
         "transistor_first_hold_us": found[0][0] * 1e6,
