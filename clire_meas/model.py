@@ -6,6 +6,8 @@ model in Icarus and of the transistors in a hold run, each as the longest hold a
 and its inverse still read with RETENTION_MARGIN between read bitline and reference.
 """
 
+import argparse
+import json
 import math
 import os
 import re
@@ -20,7 +22,7 @@ from . import model_decks as decks
 from . import post, refgen, waves
 
 ROOT = Path(__file__).resolve().parent.parent
-MODEL_SOURCES = ["rtl/clire_ctrl.sv", "model/clire_core.sv", "model/clire_model.sv", "model/clire_retention_tb.sv"]
+MODEL_SOURCES = ["rtl/clire_ctrl.sv", "model/clire_core.sv", "model/clire_model.sv"]
 FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|singular matrix.*\n.*aborted",
                      re.I | re.M)
 
@@ -37,10 +39,15 @@ SWING_FLOOR = 0.01
 SWEEP_BELOW = 0.06
 SWEEP_ABOVE = 0.10
 
-# the model's search: coarse holds, then this many steps across the bracket
+# the model's search: up to MODEL_COARSE_READS holds of one step, the step ten times longer
+# while no read fails, then MODEL_FINE_STEPS across the bracket
 MODEL_COARSE_STEP = 10e-6
-MODEL_MAX_HOLD = 20e-3
+MODEL_COARSE_READS = 2000
+MODEL_WIDENINGS = 3
 MODEL_FINE_STEPS = 50
+
+# reference errors of the trim record, mV
+TRIM_ERRORS_MV = list(range(-70, 71, 5))
 
 # the transistors' hold run reads at these fractions of the model's retention, densest where it
 # predicts the failure; a bracket outside them is searched again at TRANSISTOR_FINE_READS points
@@ -381,9 +388,9 @@ def parse_model_reads(text):
     return holds, margins, correct
 
 
-def compile_model(folder):
-    image = Path(folder) / "clire_retention.vvp"
-    sources = [str(ROOT / source) for source in MODEL_SOURCES]
+def compile_model(folder, bench="clire_retention_tb"):
+    image = Path(folder) / f"{bench}.vvp"
+    sources = [str(ROOT / source) for source in MODEL_SOURCES + [f"model/{bench}.sv"]]
     done = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + sources, capture_output=True, text=True)
     if done.returncode:
         raise ModelError(f"iverilog failed: {done.stderr.strip()}")
@@ -400,11 +407,15 @@ def run_model(image, parameters, first_hold, step, reads):
 
 
 def model_retention(folder, parameters):
-    """Retention of the model: holds in steps of MODEL_COARSE_STEP, then MODEL_FINE_STEPS across the bracket."""
+    """Retention of the model: coarse holds until a read fails, then MODEL_FINE_STEPS across the bracket."""
     image = compile_model(folder)
-    reads = int(round(MODEL_MAX_HOLD / MODEL_COARSE_STEP))
-    holds, margins, correct = run_model(image, parameters, MODEL_COARSE_STEP, MODEL_COARSE_STEP, reads)
-    if margins[-1] >= RETENTION_MARGIN:
+    step = MODEL_COARSE_STEP
+    for _ in range(MODEL_WIDENINGS + 1):
+        holds, margins, correct = run_model(image, parameters, step, step, MODEL_COARSE_READS)
+        if margins[-1] < RETENTION_MARGIN:
+            break
+        step *= 10
+    else:
         raise ModelError(f"the model keeps {margins[-1] * 1e3:.1f} mV after {holds[-1] * 1e6:.0f} us")
     low = holds[-2] if len(holds) > 1 else 0.0
     step = (holds[-1] - low) / MODEL_FINE_STEPS
@@ -468,6 +479,41 @@ def transistor_retention(header, netlist, vdd, folder, extra, guess):
     return crossing_hold(fine[0], fine[1]), fine
 
 
+TRIM_SEARCH = re.compile(r"^searched code = (\d+) cycles = (\d+)$", re.M)
+TRIM_CODE = re.compile(r"^forced code = (\d+) error_mv = ([-0-9.e+]+)$", re.M)
+
+
+def parse_trim(text):
+    """(searched code, cycles to READY, REF error in V at each forced code) from the trim testbench."""
+    search = TRIM_SEARCH.findall(text)
+    codes = TRIM_CODE.findall(text)
+    if len(search) != 1 or "done" not in text.split():
+        raise ModelError("the trim testbench did not finish its search and sweep")
+    if [int(code) for code, _ in codes] != list(range(16)):
+        raise ModelError("the trim testbench did not read all 16 codes in order")
+    return int(search[0][0]), int(search[0][1]), [float(error) * 1e-3 for _, error in codes]
+
+
+def trim_record(folder, parameters):
+    """The model's search against the best of the 16 codes, over TRIM_ERRORS_MV of reference error."""
+    image = compile_model(folder, "clire_trim_tb")
+    text = Path(parameters).read_text()
+    if not re.search(r"^ref_error ", text, re.M):
+        raise ModelError(f"{parameters} has no ref_error line")
+    rows = []
+    for error_mv in TRIM_ERRORS_MV:
+        path = Path(folder) / f"trim_{error_mv:+d}mv.params"
+        path.write_text(re.sub(r"^ref_error .*$", f"ref_error {error_mv * 1e-3:.6g}", text, flags=re.M))
+        done = subprocess.run(["vvp", "-n", str(image), f"+params={path}"], capture_output=True, text=True)
+        if done.returncode or "FATAL" in done.stdout:
+            raise ModelError(f"the trim testbench failed: {(done.stdout + done.stderr).strip()[-400:]}")
+        searched, cycles, errors = parse_trim(done.stdout)
+        best = min(range(16), key=lambda code: abs(errors[code]))
+        rows.append({"ref_error_mv": error_mv, "searched": searched, "best": best, "distance": abs(searched - best),
+                     "cycles": cycles, "searched_error_mv": errors[searched] * 1e3, "best_error_mv": errors[best] * 1e3})
+    return rows
+
+
 def checked_reads(model):
     """Every read of the model that keeps a margin must latch the word."""
     holds, margins, correct = model["coarse"]
@@ -476,12 +522,34 @@ def checked_reads(model):
         raise ModelError(f"the model latched a wrong word after {wrong[0] * 1e6:.0f} us with margin left")
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    corner = os.environ["SIGNOFF_CORNER"]
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+def environment():
+    return (Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"],
+            os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
 
+
+def record(kind):
+    """Records outside CI: the model alone, with its parameters from the block runs at this point."""
+    folder, vdd, corner, header, netlist = environment()
+    values, _ = measure_blocks(header, netlist, vdd, folder)
+    parameters = folder / "clire_model.params"
+    parameters.write_text(format_parameters(values, corner))
+    found = {"corner": corner, "vdd": vdd, "temp": float(os.environ["SIGNOFF_TEMP"]), "parameters": values}
+    if kind == "retention":
+        model = model_retention(folder, parameters)
+        checked_reads(model)
+        found["retention_us"] = model["retention"] * 1e6
+        figures = {"retention_us": found["retention_us"], "i_leak1_wbl0_pa": values["i_leak1_wbl0"] * 1e12}
+    else:
+        found["trim"] = trim_record(folder, parameters)
+        figures = {"worst_code_distance": max(row["distance"] for row in found["trim"]),
+                   "trim_step_mv": values["trim_step"] * 1e3}
+    found["cpu_s"] = figures["cpu_s"] = child_cpu_seconds()
+    (folder / "record.json").write_text(json.dumps(found, indent=1))
+    post.report(figures)
+
+
+def bench():
+    folder, vdd, corner, header, netlist = environment()
     values, extra = measure_blocks(header, netlist, vdd, folder)
     parameters = folder / "clire_model.params"
     parameters.write_text(format_parameters(values, corner))
@@ -498,7 +566,7 @@ def main():
         print("model: the transistors miss the margin at the first read, so the error is not defined", file=sys.stderr)
     post.report({
         **figures,
-        "model_margin_10us_mv": model["fresh_margin"] * 1e3,
+        "model_margin_first_mv": model["fresh_margin"] * 1e3,
         "transistor_first_margin_mv": found[1][0] * 1e3,
         "transistor_first_hold_us": found[0][0] * 1e6,
         "t_develop_ns": values["t_develop"] * 1e9,
@@ -514,6 +582,16 @@ def main():
         "latch_delay_ns": values["latch_delay"] * 1e9,
         "cpu_s": child_cpu_seconds(),
     })
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model bench, run by signoff")
+    parser.add_argument("--record", choices=["retention", "trim"], help="the model alone, for the records outside CI")
+    arguments = parser.parse_args(argv)
+    if arguments.record:
+        record(arguments.record)
+    else:
+        bench()
 
 
 if __name__ == "__main__":

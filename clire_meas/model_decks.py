@@ -17,9 +17,13 @@ AMPLIFIERS_PER_HALF = 8
 TIMING_CELLS = 3
 EDGE = 100e-12
 
-# retention bias: picoampere currents need gmin, abstol and chgtol far below their defaults
-HOLD_OPTIONS = ".option gmin=1e-15 abstol=1e-15 chgtol=1e-17 reltol=1e-4"
+# retention bias: picoampere currents need gmin, abstol and chgtol far below their defaults.
+# The leakage sweep goes lower still, because at 0 C a node leaks a few femtoamperes, about
+# what gmin 1e-15 S adds at each junction.
 GMIN = 1e-15
+HOLD_OPTIONS = f".option gmin={GMIN:g} abstol=1e-15 chgtol=1e-17 reltol=1e-4"
+SWEEP_GMIN = 1e-18
+SWEEP_OPTIONS = f".option gmin={SWEEP_GMIN:g} abstol=1e-18 chgtol=1e-18 reltol=1e-4"
 
 # the word row and the row that holds its inverse, as in the array bench
 WORD_ROW = 5
@@ -306,7 +310,7 @@ def cell_deck(header, netlist, low, high, written1):
     and the charge over the ramp gives the node's capacitance where a held 1 decays.
     """
     lines = frame("CLIRE model: storage node leakage and capacitance of the cell", header, netlist)
-    lines.append(HOLD_OPTIONS)
+    lines.append(SWEEP_OPTIONS)
     lines += ["vlevel level 0 0",
               "xwbl0 0 0 0 vdd 0 clire_cell", "vforce0 level xwbl0.sn 0",
               "xwbl1 0 vdd 0 vdd 0 clire_cell", "vforce1 level xwbl1.sn 0",
@@ -318,7 +322,7 @@ def cell_deck(header, netlist, low, high, written1):
                 "wrdata leakage.dat v(level) i(vforce0) i(vforce1)",
                 "tran 10p 9n 0 20p", "rusage",
                 "wrdata node.dat v(xnode.sn) i(vramp)"]
-    lines += [".control", "set num_threads=1"] + analyses + [f"echo gmin = {GMIN:g}", "quit", ".endc", ".end"]
+    lines += [".control", "set num_threads=1"] + analyses + [f"echo gmin = {SWEEP_GMIN:g}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

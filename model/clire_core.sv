@@ -192,7 +192,7 @@ module clire_core (
 
   // read monitor, for benches
   real bitline [Columns];
-  real ref_level, replica0_line, replica1_line;
+  real ref_level, replica0_line, replica1_line, reference_error;
   real read_margin, margin_one, margin_zero;
   int reads_done;
 
@@ -256,6 +256,7 @@ module clire_core (
 
     shift = (real'(trim) - 8.0) * trim_step - (cal ? trim_step / 2 : 0.0);
     ref_level = (replica0_line + replica1_line) / 2 + shift + ref_error;
+    reference_error = ref_level - (replica0_line + replica1_line) / 2;
 
     margin_one = vdd;
     margin_zero = vdd;

@@ -277,3 +277,32 @@ def test_model_refuses_a_missing_parameter_file(tmp_path):
     image = model.compile_model(tmp_path)
     with pytest.raises(model.ModelError):
         model.run_model(image, tmp_path / "none.params", 10e-6, 10e-6, 2)
+
+
+TRIM = "searched code = 7 cycles = 19\n" + "".join(
+    f"forced code = {code} error_mv = {(code - 8) * 8.0 + 5.0:.4f}\n" for code in range(16)) + "done\n"
+
+
+def test_trim_output_is_parsed():
+    searched, cycles, errors = model.parse_trim(TRIM)
+    assert (searched, cycles) == (7, 19)
+    assert errors[7] == pytest.approx(-3e-3)
+    assert min(range(16), key=lambda code: abs(errors[code])) == 7
+
+
+@pytest.mark.parametrize("text", [TRIM.replace("done\n", ""), TRIM.replace("forced code = 3 ", "forced code = 4 "),
+                                  TRIM.replace("searched code = 7 cycles = 19\n", "")])
+def test_trim_output_refuses_garbled_text(text):
+    with pytest.raises(model.ModelError):
+        model.parse_trim(text)
+
+
+@needs_icarus
+def test_trim_search_lands_on_the_best_code(tmp_path):
+    # 8 mV steps: -30 mV is best met by code 12 (+2 mV), and the span ends at codes 0 and 15
+    rows = model.trim_record(tmp_path, CASES / "model_linear.params")
+    found = {row["ref_error_mv"]: row for row in rows}
+    assert found[0]["searched"] == 8 and found[0]["best"] == 8
+    assert found[-30]["best"] == 12 and found[-30]["distance"] == 0
+    assert found[70]["best"] == 0 and found[-70]["best"] == 15
+    assert all(row["distance"] <= 1 for row in rows)
