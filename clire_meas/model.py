@@ -22,6 +22,12 @@ from . import model_decks as decks
 from . import post, refgen, waves
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# the leaf cells that the block runs and the hold run instantiate; a bench that calls
+# write_parameters lists them in its cell key
+CELLS = ["clire_cell", "clire_inv", "clire_clkbuf", "clire_wpulse", "clire_wldrv", "clire_wdriver", "clire_repdrv",
+         "clire_rphase", "clire_sensegen", "clire_sense", "clire_refgen"]
+
 MODEL_SOURCES = ["rtl/clire_ctrl.sv", "model/clire_core.sv", "model/clire_model.sv"]
 FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|singular matrix.*\n.*aborted",
                      re.I | re.M)

@@ -226,8 +226,11 @@ def timing_deck(header, netlist, wiring):
     lines += logic_level("t0", "t0", 0) + logic_level("t1", "t1", 0) + logic_level("t2", "t2", 0)
     lines += logic_level("t3", "t3", "{vdd}") + logic_level("cal", "cal", 0)
     lines += ["vhalf_a half_a_s 0 {vdd-0.2}", "rhalf_a half_a_s ref_a 1k",
-              "vhalf_b half_b_s 0 {vdd-0.2}", "rhalf_b half_b_s ref_b 1k",
-              "cload_a ref_a 0 60f", "cload_b ref_b 0 60f"]
+              "vhalf_b half_b_s 0 {vdd-0.2}", "rhalf_b half_b_s ref_b 1k"]
+    for half in ("a", "b"):
+        lines.append(f"xload_{half} ref_{half} 0 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 mult=1")
+        lines += [f"xdevelop_{half}{index} ref_{half} 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1"
+                  for index in range(3)]
 
     # estimated control wires, as in the macro; the array's own wires from the extraction
     lines += [f"cw_{net} {net} 0 20f" for net in ("pch_n", "sae", "iso", "ckb", "ckn", "wen", "ren", "kill")]

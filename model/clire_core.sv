@@ -2,7 +2,7 @@
 
 // The analog part of the macro as real numbers: storage nodes, leakage, read
 // bitlines, replicas, REF with its trim and the sense amplifiers. Parameters
-// come from the file named by +params=PATH, in SI units (see model/README.md).
+// come from the file named by +params=PATH, in SI units (doc/model.rst).
 module clire_core (
   input  logic        clk,
   input  logic [3:0]  row,

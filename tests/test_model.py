@@ -306,3 +306,30 @@ def test_trim_search_lands_on_the_best_code(tmp_path):
     assert found[-30]["best"] == 12 and found[-30]["distance"] == 0
     assert found[70]["best"] == 0 and found[-70]["best"] == 15
     assert all(row["distance"] <= 1 for row in rows)
+
+
+class AnyWire(dict):
+    def __contains__(self, key):
+        return True
+
+    def __getitem__(self, key):
+        return 1e-15
+
+
+def test_benches_list_the_cells_that_the_decks_use():
+    import re
+    import tomllib
+
+    for config in ("signoff/clire.toml", "records/model.toml"):
+        benches = tomllib.loads((ROOT / config).read_text())["bench"]
+        listed = [bench["cell"] for bench in benches if "clire_meas.model" in bench.get("command", "")]
+        assert listed and all(cells == model.CELLS for cells in listed)
+
+    wiring = AnyWire()
+    texts = [model_decks.timing_deck("h", "n", wiring)[0],
+             model_decks.read_deck("h", "n", wiring, 5e-9, 1e-9, 1e-9, model.READ_LEVELS)[0],
+             model_decks.cell_deck("h", "n", -0.1, 1.1, 1.0),
+             model_decks.hold_deck("h", "n", wiring, 5e-9, 1e-9, 0.5e-9, [1e-6, 2e-6])[0],
+             model.refgen_deck("h", "n")]
+    used = set(re.findall(r"^x\S+ .* (clire_\w+)$", "\n".join(texts), re.M))
+    assert used == set(model.CELLS)

@@ -78,8 +78,9 @@ Rows of the specification:
 | trim_settle | at most 64 cycles | 15 to 19 cycles | every corner | extracted array, `signoff sim ... trim`, one run a corner | yes |
 | trim_code | at most 1 code | 0 (tt, fs_hot), 1 (ss_cold, ff_hot), 2 (sf_cold) | every corner | same | no |
 | power | at most 0.6 mW | 0.198 mW | tt | extracted array, `signoff sim ... power --corner tt` | yes |
+| model_retention | at most 20% | 5.4% (1.62 V), 2.8% (1.98 V) | ff_hot | model against schematic cells, `signoff sim ... model --corner ff_hot` | yes |
 
-The model, the logic bench, the reset test and the five flow rows are not built yet.
+The logic bench, the reset test and the five flow rows are not built yet.
 
 The project's own rows, which hold the budgets of the design reviews:
 
@@ -105,6 +106,7 @@ The project's own rows, which hold the budgets of the design reviews:
 | sense_resolution at the three levels | 5 mV resolved | every corner | every corner | same | yes |
 | sense_input_cap | at most 3 fF | 2.83 fF | tt | same | yes |
 | sense_enable_to_q | at most 1 ns | 0.95 ns | ss_cold | same | yes |
+| model_retention_time | at least 10 us | 834 us (1.62 V), 1487 us (1.98 V) | ff_hot | model, parameters from block runs, `signoff sim ... model --corner ff_hot` | yes |
 
 Other figures against the plan's budgets: storage node 5.6 fF (cell bench), develop 3.08 ns, RWL fall to SAE 2.06 ns and SAE to latched data 0.61 ns (read access bench, ss_cold), search length 19 cycles to READY (15 to the final code), and the array at 2945.8 um², 11.5 um² a bit.
 
@@ -127,6 +129,7 @@ ngspice prints its analysis time and peak size at the end of every run (`rusage`
 | cell (slice) | 3 | 0.05 to 0.07 | 0.50 GB |
 | offset | 5 corners and 30 samples | 0.6 to 0.7 (its own runs) | small |
 | refgen | 5 corners | 0.15 (its own runs) | small |
+| model | 2 supplies | 1.8 to 1.9 (its own runs, `signoff sim`) | small |
 | array (clire_array.toml) | 2 supplies, with DRC and LVS | about 0.6 | small |
 
 A macro run holds about 2.1 GB, so a machine with 24 GB must not run more than about nine at once. The whole `.ci/run` on a clean clone, with ../shared beside it and an empty HOME, took 31 min 11 s of wall time and 234 CPU minutes (232.5 user and 1.9 system) on this 8-core machine, which misses the plan's 180 CPU minutes. A 2-core machine would need about two hours, at CI's limit of 120 minutes.
@@ -168,7 +171,8 @@ python3 -m pip install -r requirements.txt && make check
 
 `make` netlists the xschem leaf cells into `build/xschem`, draws the array layout into `build/layout` with Magic, types the array netlist from `scripts/gen_array.py` into `spice/clire_array.spice` (generated, committed beside its script), the three-row slice of the reference and cell benches from the same script and the slice of the retention bench with writes from `scripts/gen_writes_slice.py` into `build/spice`, compiles the control logic for d_cosim into `build/logic`, and writes the bench stimuli into `build/stim`. `make check` runs pytest on the measurement scripts, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs what these use and runs `make check`.
 
-Two records are too long for CI and are make targets. `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges (`crossings/`), and its results are in `doc/crossings.rst`. `make mismatch` runs the reference and offset benches over 200 fixed-seed samples at tt and writes their figures to `doc/mismatch/` and their histograms to `doc/plots/mismatch.png` with `scripts/mismatch.py`. That record has not been made yet: 200 samples of the reference bench take about 470 CPU minutes.
+Three records are too long for CI and are make targets. `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges (`crossings/`), and its results are in `doc/crossings.rst`. `make mismatch` runs the reference and offset benches over 200 fixed-seed samples at tt and writes their figures to `doc/mismatch/` and their histograms to `doc/plots/mismatch.png` with `scripts/mismatch.py`. That record has not been made yet: 200 samples of the reference bench take about 470 CPU minutes.
+`make model-records` runs the behavioural model alone, with its parameters from block runs at each point, over temperature at both supplies and over the trim span (`records/model.toml`), and writes `doc/model_records.rst`.
 
 ## Layout of the repository
 
@@ -178,10 +182,12 @@ Two records are too long for CI and are make targets. `make crossings` runs each
 | `spice/` | the array (generated), the decoder, the logic wrapper and the macro top |
 | `layout/` | Magic script of the array layout |
 | `rtl/` | control logic and its d_cosim wrapper |
+| `model/` | behavioural model in real-number SystemVerilog and its testbenches (doc/model.rst) |
 | `benches/` | ngspice decks of the benches |
 | `clire_meas/` | stimulus writer and measurement scripts |
 | `tests/` | pytest tests of the measurement scripts |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `crossings/` | configurations of the crossing corners, which include `signoff/clire.toml` |
+| `records/` | configuration of the model's records, which includes `signoff/clire.toml` |
 | `scripts/` | generators of the array and its slices, and the mismatch record |
 | `doc/` | design review, design failures and crossings |
