@@ -17,7 +17,7 @@ The model's retention is the longest hold after which a word in row 5 and its in
      - retention at 1.98 V
      - i_leak1_wbl0 at 1.98 V
    * - 0 C
-     - 180171 us
+     - 180170 us
      - 9.363 fA
      - 350852 us
      - 12.77 fA
@@ -29,7 +29,7 @@ The model's retention is the longest hold after which a word in row 5 and its in
    * - 40 C
      - 10738 us
      - 191.3 fA
-     - 18720 us
+     - 18719 us
      - 261.9 fA
    * - 60 C
      - 3261 us
