@@ -161,7 +161,7 @@ The model leaves out the coupling of the read wordline into the storage node, th
 Planted fault
 -------------
 
-``tests/faults/write_device_native.patch`` draws the write device as the kit's native 5 V nfet at 8 um. The model bench, run on a patched copy with ``signoff sim``, gave a model retention of 0.51 us at 1.62 V and 0.68 us at 1.98 V, and model_retention_time caught it. The transistors held 0.91 us at 1.98 V and missed the margin at their first read, after 0.71 us, at 1.62 V.
+``tests/faults/write_device_native.patch`` draws the write device as the kit's native 5 V nfet at 8 um. The model bench, run on a patched copy with ``signoff sim``, gave a model retention of 0.51 us at 1.62 V and 0.68 us at 1.98 V, and model_retention_time caught it. The transistors held 0.92 us at 1.98 V and missed the margin at their first read, after 0.71 us, at 1.62 V.
 
 Records
 -------

@@ -333,3 +333,12 @@ def test_benches_list_the_cells_that_the_decks_use():
              model.refgen_deck("h", "n")]
     used = set(re.findall(r"^x\S+ .* (clire_\w+)$", "\n".join(texts), re.M))
     assert used == set(model.CELLS)
+
+
+def test_decks_share_the_array_script_counts():
+    import re
+
+    script = (ROOT / "scripts/gen_array.py").read_text()
+    for name in ("ROWS", "REPLICAS", "TIMING_CELLS"):
+        found = re.search(rf"^{name} = (\d+)$", script, re.M)
+        assert found and int(found[1]) == getattr(model_decks, name)
