@@ -2,7 +2,7 @@
 
 CLIRE is a 16-word by 16-bit gain-cell eDRAM macro for SKY130 (sky130A, 1.8 V devices), built for the lookup and counter tables of a network switch chip. Each bit is a three-transistor NMOS gain cell with separate write and read wordlines and bitlines. A read compares every read bitline with a reference made by charge sharing two replica read bitlines of the same row, one holding 0 and one holding 1, so the reference follows the leakage and the storage node of the cells that it judges. A 4-bit capacitor trim removes the residual error of the reference, and the control logic searches for its code against the replicas after reset. The retention target is 10 us at the fast corner and 85 C.
 
-The array, with its precharge row, replicas and timing column, is drawn in Magic, signed off on its own and extracted, and every macro bench simulates that extracted netlist. The other analog blocks are transistor-level schematics with estimated control wires, and the control logic runs in Icarus inside ngspice.
+The array, with its precharge row, replicas and timing column, is drawn in Magic, signed off on its own and extracted, and every macro bench simulates that extracted netlist. The other analog blocks are transistor-level schematics with estimated control wires, and the control logic runs in Icarus inside ngspice. A behavioural model of the macro in real-number SystemVerilog takes its parameters from block simulations at each corner and is compared with the transistors on retention.
 
 ## Block diagram
 
@@ -62,7 +62,7 @@ A read raises RWL of the row and TWL of the timing column together. Three timing
 
 The datasheet (`doc/datasheet.rst`) is the reference for integration: pins, timing, the start-up trim, operating conditions, a table of every row generated from a sign-off run by `scripts/datasheet_table.py`, and plots drawn by `make plots`.
 
-Each figure names the run that made it, either `signoff sim` of one bench on `signoff/clire.toml` at the corner given or `signoff run` in `.ci/run`, with the kit's fixed mismatch seeds where samples are named. Macro benches (pattern, retention, read access, trim, power) simulate the extracted array with schematic periphery. The reference bench runs a schematic slice of the macro (rows 0, 1 and 5 as cells, the other rows standing in by their idle devices, and the array's wire estimates), and the cell bench the same slice. The block benches (offset, reference generator) are schematics, the lines bench holds the extracted array, and the array's own configuration is judged on its extracted layout. `signoff run` in `.ci/run` runs the same benches at the same corners and seeds.
+Each figure names the run that made it, either `signoff sim` of one bench on `signoff/clire.toml` at the corner given or `signoff run` in `.ci/run`, with the kit's fixed mismatch seeds where samples are named. Macro benches (pattern, retention, read access, trim, power) simulate the extracted array with schematic periphery. The reference bench runs a schematic slice of the macro (rows 0, 1 and 5 as cells, the other rows standing in by their idle devices, and every port net carrying the wiring that Magic extracts from the drawn array), and the cell bench the same slice. The block benches (offset, reference generator) are schematics, the lines bench holds the extracted array, and the array's own configuration is judged on its extracted layout. `signoff run` in `.ci/run` runs the same benches at the same corners and seeds.
 
 Rows of the specification:
 
