@@ -237,7 +237,7 @@ def timing_deck(header, netlist, wiring):
     lines += [wire("tbl", wiring), wire("twl", wiring), wire("twwl", wiring), wire("rwl5", wiring)]
 
     vectors = ["v(clk)", "v(rwl5)", "v(twwl)", "v(tbl)", "v(share_n)", "v(iso)", "v(sae)", "v(dout)"]
-    lines += [f".tran 50p {end * 1e9:g}n"]
+    lines += [f".tran 50p {end * 1e9:.12g}n"]
     lines += control(vectors, "timing.dat", ["run"])
     return "\n".join(lines) + "\n", {"period": period, "reads": rises[:2]}
 
@@ -296,7 +296,7 @@ def read_deck(header, netlist, wiring, write_pulse, develop, sample_after, wbl_l
     vectors = (["v(wwl5)", "v(rwl5)", "i(vprobe)", "v(rbl_probe)"]
                + [f"v(rbl_c{index})" for index in range(len(wbl_levels))]
                + [f"v(xc{index}_{WORD_ROW}.sn)" for index in range(len(wbl_levels))])
-    lines += [f".tran 10p {end * 1e9:g}n 0 20p"]
+    lines += [f".tran 10p {end * 1e9:.12g}n 0 20p"]
     lines += control(vectors, "read.dat", ["run"])
     times = {"write_end": write_end, "read_at": read_at, "probe": READ_PROBE}
     return "\n".join(lines) + "\n", times
@@ -410,6 +410,6 @@ def hold_deck(header, netlist, wiring, write_pulse, develop, share_after, holds)
     vectors = ["v(wwl5)", "v(rwl5)", "v(rbl_a)", "v(rbl_b)", "v(ref_a)", "v(ref_b)", "v(share_n)",
                f"v(xa_{WORD_ROW}.sn)", f"v(xb_{WORD_ROW}.sn)", f"v(xr0_0_{WORD_ROW}.sn)", f"v(xr1_0_{WORD_ROW}.sn)"]
     # the hold is smooth; the step ceiling only bounds the gaps between reads
-    lines += [f".tran 10p {end * 1e9:.6g}n 0 1u"]
+    lines += [f".tran 10p {end * 1e9:.12g}n 0 1u"]
     lines += control(vectors, "hold.dat", ["run"])
     return "\n".join(lines) + "\n", {"write_end": write5_end, "reads": reads}

@@ -118,7 +118,7 @@ One access takes one clock cycle. The rising edge registers CE, WE, the address 
    * - DOUT valid
      - before the next rising edge of the read cycle
    * - READY after the release of RST_N, search
-     - 19 rising edges
+     - 15 rising edges
    * - READY after the release of RST_N, TRIM_FORCE high
      - 1 rising edge
    * - TC0 to TC3

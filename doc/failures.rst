@@ -160,3 +160,6 @@ Reference figure inside the truncation error
 
 Replica 1 grew stronger with every write
    In the read access bench at ss_cold the half holding the replica 1s fell 242, 293, 307, 337, 345 and 355 mV in six reads of row 15, each after a write of that row, while a data 1 fell 241 to 253 mV. The write device leaves a 1 in its subthreshold tail, so a cell that is written 1 again and again climbs a little with each write, and the replica 1 cells are written 1 on every write of their row. REF at latch enable sank about 40 mV below the midpoint of the data levels. The replica write window now opens one stage after the write pulse, so each replica cell is first set to its bitline's idle level (0 for the replica 1s) and then written, and a replica 1 always starts from 0, as a fresh data 1 does. The half then fell 238 to 252 mV in the same six reads, and the access time moved from 5.84 to 5.85 ns.
+
+Model hold run cut short by its stop time
+   The model bench's hold deck printed its stop time with six significant digits, so a hold run of 1.67 ms stopped up to 10 ns early, before the last read's sample (1.62 V) or its wordline fall (1.98 V), and the bench failed once the retention moved past 1 ms. Every stop time of the model's decks is now printed with twelve digits, as their source times already were.
