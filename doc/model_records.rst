@@ -17,37 +17,37 @@ The model's retention is the longest hold after which a word in row 5 and its in
      - retention at 1.98 V
      - i_leak1_wbl0 at 1.98 V
    * - 0 C
-     - 180170 us
-     - 9.363 fA
-     - 350852 us
-     - 12.77 fA
+     - 180507 us
+     - 9.369 fA
+     - 351069 us
+     - 12.78 fA
    * - 20 C
-     - 39378 us
-     - 48.21 fA
-     - 73636 us
-     - 65.04 fA
+     - 39401 us
+     - 48.24 fA
+     - 72171 us
+     - 65.1 fA
    * - 40 C
-     - 10738 us
-     - 191.3 fA
-     - 18719 us
-     - 261.9 fA
+     - 10747 us
+     - 191.5 fA
+     - 18740 us
+     - 262.1 fA
    * - 60 C
-     - 3261 us
-     - 682 fA
-     - 5738 us
-     - 871.3 fA
+     - 3266 us
+     - 682.4 fA
+     - 5749 us
+     - 872 fA
    * - 85 C
-     - 834 us
-     - 2816 fA
-     - 1487 us
-     - 3475 fA
+     - 835 us
+     - 2817 fA
+     - 1489 us
+     - 3478 fA
 
 Every point holds the specification's 10 us.
 
 Trim search over the trim span
 ------------------------------
 
-The model's start-up search runs with an error added to REF, then every code is forced and read, and the best code is the one that leaves REF nearest the replica midpoint. The amplifiers have no offset. The trim step is 6.70 mV (ff_hot, 1.62 V), 8.21 mV (ff_hot, 1.98 V), 8.24 mV (tt, 1.8 V). The search took 19 cycles from the reset release to READY.
+The model's start-up search runs with an error added to REF, then every code is forced and read, and the best code is the one that leaves REF nearest the replica midpoint. The amplifiers have no offset. The trim step is 6.70 mV (ff_hot, 1.62 V), 8.21 mV (ff_hot, 1.98 V), 8.24 mV (tt, 1.8 V). The search took 15 cycles from the reset release to READY.
 
 .. list-table::
    :header-rows: 1
