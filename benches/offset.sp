@@ -148,7 +148,6 @@ cwqb qb 0 2f
 vsampled sampled 0 {MC_MM_SWITCH}
 .param offset_stop={MC_MM_SWITCH > 0.5 ? 427e-9 : 1267e-9}
 .tran 10p {offset_stop}
-.option bypass=1
 
 .control
 set num_threads=1

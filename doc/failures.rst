@@ -156,7 +156,7 @@ Reference figure inside the truncation error
    trapezoidal, xtrtol 7                     7.87 mV     47.97 mV     1 min 37 s
    ========================================  ==========  ===========  =============
 
-   The untrimmed error of the tighter settings lies between 5.8 and 9.3 mV, and the trimmed error moves by a whole code where a decision of the search sits near a tie. The reference bench now runs at the XSPICE default with device bypass. On the trim bench at tt with bypass, xtrtol 3 and 1 found the same code (7, the sweep's best) and searched errors of 2.29 and -1.39 mV (6.3 and 8.9 CPU minutes), and xtrtol 3 without bypass in CI gave 2.21 mV, so the trim bench keeps xtrtol 3 with bypass. On the pattern bench at fs_hot every setting with xtrtol 3 or 5 read all 512 bits: 14.5 CPU minutes without bypass, 12.4 with bypass, 10.5 with bypass and xtrtol 5, and 9.3 with bypass and reltol 2e-3, whose fresh-1 swings were 182 to 244 mV against 186 to 240 mV. The pattern, read access and power benches, whose figures are bits, edges and supply charge, run with bypass and reltol 2e-3. On the offset bench bypass moved the offsets at tt from 3.74, 0.68 and -0.38 mV to 3.77, -0.22 and -0.19 mV (vdd, fresh and low levels) and at ff_hot from 10.02, 3.95 and 0.89 mV to 9.11, 4.07 and 0.97 mV, and saved 15 per cent. A step ceiling of 50 ps there in place of 10 ps moved the ff_hot offset at vdd from 10.0 to 24.1 mV and was not taken.
+   The untrimmed error of the tighter settings lies between 5.8 and 9.3 mV, and the trimmed error moves by a whole code where a decision of the search sits near a tie. The reference bench now runs at the XSPICE default with device bypass. On the trim bench at tt with bypass, xtrtol 3 and 1 found the same code (7, the sweep's best) and searched errors of 2.29 and -1.39 mV (6.3 and 8.9 CPU minutes), and xtrtol 3 without bypass in CI gave 2.21 mV, so the trim bench keeps xtrtol 3 with bypass. On the pattern bench at fs_hot every setting with xtrtol 3 or 5 read all 512 bits: 14.5 CPU minutes without bypass, 12.4 with bypass, 10.5 with bypass and xtrtol 5, and 9.3 with bypass and reltol 2e-3, whose fresh-1 swings were 182 to 244 mV against 186 to 240 mV. The pattern, read access and power benches, whose figures are bits, edges and supply charge, run with bypass and reltol 2e-3. On the offset bench bypass moved the offsets at tt from 3.74, 0.68 and -0.38 mV to 3.77, -0.22 and -0.19 mV (vdd, fresh and low levels) and at ff_hot from 10.02, 3.95 and 0.89 mV to 9.11, 4.07 and 0.97 mV, and saved 15 per cent, but at sf_cold the line's staircase then rose by a step of 1.31 mV, which the bench rejects, so the offset bench runs without bypass. A step ceiling of 50 ps there in place of 10 ps moved the ff_hot offset at vdd from 10.0 to 24.1 mV and was not taken.
 
 Replica 1 grew stronger with every write
    In the read access bench at ss_cold the half holding the replica 1s fell 242, 293, 307, 337, 345 and 355 mV in six reads of row 15, each after a write of that row, while a data 1 fell 241 to 253 mV. The write device leaves a 1 in its subthreshold tail, so a cell that is written 1 again and again climbs a little with each write, and the replica 1 cells are written 1 on every write of their row. REF at latch enable sank about 40 mV below the midpoint of the data levels. The replica write window now opens one stage after the write pulse, so each replica cell is first set to its bitline's idle level (0 for the replica 1s) and then written, and a replica 1 always starts from 0, as a fresh data 1 does. The half then fell 238 to 252 mV in the same six reads, and the access time moved from 5.84 to 5.85 ns.
