@@ -554,6 +554,15 @@ def record(kind):
     post.report(figures)
 
 
+def write_margins(path, holds, margins):
+    """Margin against hold as CSV (hold_us, margin_mv), holds increasing, for the datasheet's plot."""
+    rows = sorted(dict(zip(holds, margins)).items())
+    if not rows:
+        raise ModelError(f"no reads to write into {path}")
+    lines = ["hold_us,margin_mv"] + [f"{hold * 1e6:.6g},{margin * 1e3:.6g}" for hold, margin in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def bench():
     folder, vdd, corner, header, netlist = environment()
     values, extra = measure_blocks(header, netlist, vdd, folder)
@@ -564,6 +573,9 @@ def bench():
     checked_reads(model)
     guess = max(model["retention"], TRANSISTOR_SMALLEST_GUESS)
     retention, found = transistor_retention(header, netlist, vdd, folder, extra, guess)
+    write_margins(folder / "transistor_margins.csv", found[0], found[1])
+    write_margins(folder / "model_margins.csv", model["coarse"][0] + model["fine"][0],
+                  model["coarse"][1] + model["fine"][1])
 
     figures = {"retention_us": model["retention"] * 1e6, "transistor_retention_us": retention * 1e6}
     if retention > 0:

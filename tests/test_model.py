@@ -342,3 +342,14 @@ def test_decks_share_the_array_script_counts():
     for name in ("ROWS", "REPLICAS", "TIMING_CELLS"):
         found = re.search(rf"^{name} = (\d+)$", script, re.M)
         assert found and int(found[1]) == getattr(model_decks, name)
+
+
+def test_margins_are_written_in_order_of_hold(tmp_path):
+    path = tmp_path / "margins.csv"
+    model.write_margins(path, [20e-6, 10e-6, 20e-6], [0.100, 0.150, 0.090])
+    assert path.read_text() == "hold_us,margin_mv\n10,150\n20,90\n"
+
+
+def test_no_margins_fail(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.write_margins(tmp_path / "margins.csv", [], [])
