@@ -163,3 +163,6 @@ Replica 1 grew stronger with every write
 
 Model hold run cut short by its stop time
    The model bench's hold deck printed its stop time with six significant digits, so a hold run of 1.67 ms stopped up to 10 ns early, before the last read's sample (1.62 V) or its wordline fall (1.98 V), and the bench failed once the retention moved past 1 ms. Every stop time of the model's decks is now printed with twelve digits, as their source times already were.
+
+Amplifier offset at the top of the range
+   At the vdd level the offset bench gives 10.0 mV at ff_hot and 7.0 mV at fs_hot against the 3 mV row. As the isolation switches open, eight of them dump charge onto each floating REF half, which rises three to four times as far as a bitline, and each REF input follows part of that rise until its switch is off. A pull-up of 1.68 um in place of 0.84 um in the local isolation buffer turns the switches off sooner and gave 9.0 mV at ff_hot, 6.0 mV at fs_hot and 2.7 mV at tt (3.9 mV at ff_hot on the fresh level), so it was not taken. The rows stay in the pending list.
