@@ -3,7 +3,7 @@ CLIRE datasheet
 
 CLIRE is a 16-word by 16-bit gain-cell eDRAM macro for SKY130 (sky130A, 1.8 V devices). It holds the lookup and counter tables of a network switch chip. Every bit is a three-transistor NMOS gain cell with a write wordline and bitline and a separate read wordline and bitline. A stored level decays by leakage, so a word must be rewritten within the retention time. The macro has no refresh of its own.
 
-A read precharges every read bitline to VDD, raises the read wordline of the addressed row and compares each read bitline with a reference. The reference is the charge-shared mean of two replica read bitlines of the same row, one reading replica cells that hold 0 and one reading replica cells that hold 1. The replicas are written with every write of their row and leak as the data cells do, so the reference follows the cells that it judges at any corner and after any hold. A 4-bit capacitor trim removes the residual error of the reference. Its code is found after reset by a search against the replicas.
+A read precharges every read bitline to VDD, raises the read wordline of the addressed row and compares each read bitline with a reference. The reference is the charge-shared mean of two replica read bitlines of the same row, one reading replica cells that hold 0 and one reading replica cells that hold 1. The replicas are written with every write of their row and leak as the data cells do, so the reference follows the cells that it judges at any corner and after any hold. Each write first sets the replica cells to the idle level of their bitlines for one delay stage, so a replica 1 is always written from 0, as a fresh data 1 is, and the reference does not depend on how often a row has been written. A 4-bit capacitor trim removes the residual error of the reference. Its code is found after reset by a search against the replicas.
 
 Design
 ------
