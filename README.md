@@ -64,55 +64,59 @@ The datasheet (`doc/datasheet.rst`) is the reference for integration: pins, timi
 
 Each figure names the run that made it, either `signoff sim` of one bench on `signoff/clire.toml` at the corner given or `signoff run` in `.ci/run`, with the kit's fixed mismatch seeds where samples are named. Macro benches (pattern, retention, read access, trim, power) simulate the extracted array with schematic periphery. The reference bench runs a schematic slice of the macro (rows 0, 1 and 5 as cells, the other rows standing in by their idle devices, and every port net carrying the wiring that Magic extracts from the drawn array), and the cell bench the same slice. The block benches (offset, reference generator) are schematics, the lines bench holds the extracted array, and the array's own configuration is judged on its extracted layout. `signoff run` in `.ci/run` runs the same benches at the same corners and seeds.
 
+Every figure below is from the clean-clone `.ci/run` of commit a22a02b (`signoff run signoff/clire.toml` and `signoff/clire_array.toml`), unless a row names another run.
+
 Rows of the specification:
 
-| row | limit | figure | corner | source, run | met |
+| row | limit | figure | corner | source | met |
 |---|---|---|---|---|---|
-| function_typical | 512 bits | 512 | tt | extracted array, pattern bench, `signoff run` in `.ci/run` | yes |
-| pattern_every_corner | 512 bits | 512 (tt, ff_hot, sf_cold), 504 (ss_cold), 401 (fs_hot) | every corner | extracted array, pattern bench, `signoff run` in `.ci/run` | no |
-| retention_margin, 10 us | at least 50 mV | 142.9 mV (1.62 V), 189.5 mV (1.98 V) | ff_hot | extracted array, `signoff sim ... retention --corner ff_hot` | yes |
+| function_typical | 512 bits | 512 | tt | extracted array, pattern bench | yes |
+| pattern_every_corner | 512 bits | 512 at every corner | every corner | extracted array, pattern bench | yes |
+| retention_margin, 10 us | at least 50 mV | 141.5 mV (1.62 V), 194.4 mV (1.98 V) | ff_hot | extracted array, retention bench | yes |
 | retention_bits | 16 bits | 16 at both supplies | ff_hot | same | yes |
-| retention_margin_20us (stretch) | at least 50 mV | 158.2 mV (1.62 V), 180.3 mV (1.98 V) | ff_hot | same | yes |
-| read_access | at most 6 ns (4 ns stretch) | 5.67 ns | ss_cold | extracted array, `signoff sim ... read_access --corner ss_cold` | yes (stretch no) |
-| reference_error | at most 15 mV in 30 samples | 0.9 to 33.2 mV, 13 samples above 15 mV | tt | schematic slice, `signoff run` in `.ci/run` | no |
-| reference_error_untrimmed (printed) | none | 6.9 to 16.3 mV | tt | same | |
-| latch_offset_sigma (printed) | none | 10.3 mV | tt | schematic, offset bench over 30 samples, `signoff run` in `.ci/run` | |
-| trim_settle | at most 64 cycles | 15 to 19 cycles | every corner | extracted array, `signoff sim ... trim`, one run a corner | yes |
-| trim_code | at most 1 code | 0 (tt, fs_hot), 1 (ss_cold, ff_hot), 2 (sf_cold) | every corner | same | no |
-| power | at most 0.6 mW | 0.198 mW | tt | extracted array, `signoff sim ... power --corner tt` | yes |
-| logic_bench | 0 failures | 0 in 65 runs | tt | behavioural model, parameters from block simulations, `signoff sim ... logic` | yes |
-| logic_reset | 0 unknown outputs | 0 of 34 output bits | none | control logic alone in Icarus, same run | yes |
-| model_retention | at most 20% | 5.4% (1.62 V), 2.8% (1.98 V) | ff_hot | model against schematic cells, `signoff sim ... model --corner ff_hot` | yes |
-
-The five rows of the control logic's flow and the logic bench are in the sections below.
+| retention_margin_20us (stretch) | at least 50 mV | 154.7 mV (1.62 V), 190.6 mV (1.98 V) | ff_hot | same | yes |
+| read_access | at most 6 ns (4 ns stretch) | 5.85 ns | ss_cold | extracted array, read access bench | yes (stretch no) |
+| reference_error | at most 15 mV in 30 samples | 0.27 to 25.6 mV, 3 samples above 15 mV | tt | schematic slice with the extracted wiring, reference bench | no |
+| reference_error_untrimmed (printed) | none | 5.61 to 9.87 mV | tt | same | |
+| latch_offset_sigma (printed) | none | 10.25 mV | tt | schematic, offset bench over 30 samples | |
+| trim_settle | at most 64 cycles | 12 (fs_hot) to 15 cycles | every corner | extracted array, trim bench | yes |
+| trim_code | at most 1 code | 0 (fs_hot), 1 (tt, ss_cold, ff_hot, sf_cold) | every corner | same | yes |
+| power | at most 0.6 mW | 0.197 mW | tt | extracted array, power bench, control logic in Icarus | yes |
+| model_retention | at most 20% | 5.4% (1.62 V), 3.1% (1.98 V) | ff_hot | model against a schematic hold run with the extracted wiring, model bench | yes |
+| logic_bench | 0 failures | 0 in 65 runs | tt | behavioural model, parameters from block simulations, logic bench | yes |
+| logic_reset | 0 unknown outputs | 0 of 34 output bits | none | control logic alone in Icarus, logic bench | yes |
+| flow_violations, setup and hold slacks | 0, at least 0 ns | 0; setup 3.21 ns (slow), 3.77 ns (fast); hold 0.79 ns (slow), 0.18 ns (fast) | kit corners | flow bench | yes |
+| array_retention_margin | at least 50 mV | 86.0 mV (1.62 V), 194.9 mV (1.98 V) | ff_hot | extracted layout, array bench (`signoff/clire_array.toml`) | yes |
 
 The project's own rows, which hold the budgets of the design reviews:
 
-| row | bound | figure | corner | source, run | met |
+| row | bound | figure | corner | source | met |
 |---|---|---|---|---|---|
-| develop_swing_low, develop_swing_high | 250 to 400 mV | 207 (ss_cold) and 190 (fs_hot) to 435 mV (ff_hot) | every corner | extracted array, pattern bench | no |
+| develop_swing_low, develop_swing_high | 250 to 400 mV | 189.5 (fs_hot) and 197.6 (ss_cold) to 430.0 mV (ff_hot) | every corner | extracted array, pattern bench | no |
 | read_access_bits (0x0001, 0xFFFE among six words) | 96 bits | 96 | ss_cold, ff_hot | extracted array, read access bench | yes |
-| halves_apart, REF_A minus REF_B at isolation | within 2 mV | -0.08 to +0.05 mV | every corner | extracted array, trim bench | yes |
-| trim_step | 6 to 10 mV | 6.23 (fs_hot) to 7.52 mV (tt) | every corner | same | yes |
-| write_pulse_end | at least 1 ns | 2.75 ns (ss_cold) to 5.91 ns (ff_hot) | every corner | extracted array, pattern bench | yes |
-| write_bitline_hold | at least 0 ns | 0.31 ns (tt) to 0.76 ns (fs_hot) | every corner | same | yes |
-| retention_writes, 10 us with a write of another row in every cycle | at least 50 mV | 101.2 mV (1.62 V), 221.5 mV (1.98 V) | ff_hot | schematic slice, `signoff sim ... retention_writes --corner ff_hot` | yes |
-| cell_droop_one, 10 us | at most 100 mV | 3.4 mV (1.62 V), 4.2 mV (1.98 V) | ff_hot | schematic slice, cell bench | yes |
-| cell_droop_zero, 10 us | at most 100 mV | 72.7 mV (1.62 V), 92.4 mV (1.98 V) | ff_hot | same | yes |
-| cell_stored_one | at least 0.8 V | 0.802 V | ss_cold | same | yes |
+| halves_apart, REF_A minus REF_B at isolation | within 2 mV | -0.04 to +0.09 mV | every corner | extracted array, trim bench | yes |
+| trim_step | 6 to 10 mV | 6.14 (fs_hot) to 7.97 mV (tt) | every corner | same | yes |
+| write_pulse_end | at least 1 ns | 2.56 ns (ss_cold) to 5.75 ns (ff_hot) | every corner | extracted array, pattern bench | yes |
+| write_bitline_hold | at least 0 ns | 0.48 ns (ff_hot) to 0.75 ns (sf_cold) | every corner | same | yes |
+| retention_writes, 10 us with a write of another row in every cycle | at least 50 mV | 89.9 mV (1.62 V), 200.1 mV (1.98 V) | ff_hot | schematic slice with the extracted wiring, retention bench with writes | yes |
+| cell_droop_one, 10 us | at most 100 mV | 3.5 mV (1.62 V), 4.2 mV (1.98 V) | ff_hot | schematic slice with the extracted wiring, cell bench | yes |
+| cell_droop_zero, 10 us | at most 100 mV | 64.1 mV (1.62 V), 80.8 mV (1.98 V) | ff_hot | same | yes |
+| cell_stored_one | at least 0.8 V | 0.824 V | ss_cold | same | yes |
 | half_ratio | 2.94 to 3.06 | 3.005 to 3.046 (ff_hot) | every corner | extracted array, lines bench | yes |
 | refgen_step | 6 to 10 mV | 7.40 (sf_cold) to 8.24 mV (tt) | every corner | schematic, reference generator bench | yes |
 | refgen_span | at least 50 mV | 51.6 (fs_hot) to 57.5 mV | every corner | same | yes |
 | refgen_half_step | 0.4 to 0.6 | 0.499 to 0.501 | every corner | same | yes |
 | refgen_share_spread | at most 1.5 mV | 0.34 to 0.67 mV | every corner | same | yes |
 | refgen_settle, 0.7 ns after the share | at most 1 mV | 0.003 mV or less | every corner | same | yes |
-| sense_offset_vdd, _fresh, _low | within 3 mV | vdd 1.3 to 10.0 mV (ff_hot), fresh 0.2 to 4.0 mV (ff_hot), 1.2 V within 1.8 mV | every corner | schematic, offset bench | no (vdd, fresh) |
+| sense_offset_vdd, _fresh, _low | within 3 mV | vdd 1.3 to 10.0 mV (ff_hot), fresh 0.2 to 4.0 mV (ff_hot), 1.2 V -0.4 to 1.8 mV | every corner | schematic, offset bench | no (vdd, fresh) |
 | sense_resolution at the three levels | 5 mV resolved | every corner | every corner | same | yes |
 | sense_input_cap | at most 3 fF | 2.83 fF | tt | same | yes |
 | sense_enable_to_q | at most 1 ns | 0.95 ns | ss_cold | same | yes |
-| model_retention_time | at least 10 us | 834 us (1.62 V), 1487 us (1.98 V) | ff_hot | model, parameters from block runs, `signoff sim ... model --corner ff_hot` | yes |
+| model_retention_time | at least 10 us | 835 us (1.62 V), 1489 us (1.98 V) | ff_hot | model, parameters from block simulations, model bench | yes |
 
-Other figures against the plan's budgets: storage node 5.6 fF (cell bench), develop 3.08 ns, RWL fall to SAE 2.06 ns and SAE to latched data 0.61 ns (read access bench, ss_cold), search length 15 cycles to READY, and the array at 2945.8 um², 11.5 um² a bit.
+The four planted faults are caught in the same run: the half step reset to VSS (refgen_half_step), the trim register loaded from the search state (logic_bench), the cell's write device drawn as the kit's native device (model_retention_time) and an open on the replica-0 read bitline of the layout (LVS of `signoff/clire_array.toml`).
+
+Other figures against the plan's budgets: storage node 5.4 fF (ss_cold) to 5.9 fF (ff_hot) (cell bench), develop 3.16 ns, RWL fall to SAE 2.06 ns and SAE to latched data 0.58 ns (read access bench, ss_cold), search length 15 cycles to READY, and the array at 2945.8 um², 11.5 um² a bit.
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending` with their figures.
 
@@ -130,13 +134,13 @@ The clock is 20 ns. The access and trim inputs have input delays of 5 ns (max) a
 
 | row | limit | figure | run | met |
 |---|---|---|---|---|
-| flow_violations | 0 | 0 | `signoff sim signoff/clire.toml flow` | yes |
-| flow_setup_slow | at least 0 ns | 5.75 ns | same | yes |
-| flow_hold_slow | at least 0 ns | 0.174 ns | same | yes |
-| flow_setup_fast | at least 0 ns | 7.19 ns | same | yes |
-| flow_hold_fast | at least 0 ns | 0.189 ns | same | yes |
+| flow_violations | 0 | 0 | flow bench in the clean-clone `.ci/run` | yes |
+| flow_setup_slow | at least 0 ns | 3.21 ns | same | yes |
+| flow_hold_slow | at least 0 ns | 0.79 ns | same | yes |
+| flow_setup_fast | at least 0 ns | 3.77 ns | same | yes |
+| flow_hold_fast | at least 0 ns | 0.18 ns | same | yes |
 
-The worst setup path at the slow corner runs from the trim register to the trim_code port. The search's path from `sense` through the vote count into result takes 11.5 ns after the 16 ns input delay, 27.5 ns in all, and meets its two-cycle bound with 12.6 ns of slack. As a single-cycle path it would miss by about 7.5 ns. The worst hold check is the removal of rst_n at the slow corner and the enable loop of a zero_votes register at the fast corner. At the typical corner the logic draws 0.506 mW (`power_typ_mw`, OpenSTA's report_power with an activity of 0.1 on every input), which is an estimate from default activities and not a simulation. The run took 1 min 23 s of wall time and about 115 CPU seconds on two threads.
+The search's capture of `sense` is its worst setup path at the slow corner, 16 ns of input delay into a register at the next edge. At the typical corner the logic draws 0.365 mW (`power_typ_mw`, OpenSTA's report_power with an activity of 0.1 on every input), which is an estimate from default activities and not a simulation. The run took 144 CPU seconds in the tools.
 
 ## Control logic bench
 
@@ -161,26 +165,29 @@ The parameters that the model function writes set offset_sigma to 0, so the benc
 
 ## Simulation cost
 
-ngspice prints its analysis time and peak size at the end of every run (`rusage` in every deck). The figures below are read from those lines in the clean-clone `.ci/run`, where signoff ran up to eight at once on an 8-core machine. Runs beside ten others took up to twice as long, and the same pattern run took 10.6 CPU minutes with three at once.
+ngspice prints its analysis time and peak size at the end of every run (`rusage` in every deck), and the command benches print the CPU time of their tools. The figures below are read from those lines in the clean-clone `.ci/run` of commit a22a02b, where signoff ran up to eight at once on an 8-core machine.
 
 | bench | runs in CI | CPU minutes a run | peak memory |
 |---|---|---|---|
-| pattern | 5 corners | 11.3 to 13.1 | 2.07 GB |
-| trim | 5 corners | 7.2 to 8.2 | 2.07 GB |
-| reference (slice) | 30 samples | 2.24 to 2.64 a sample, 71 in all | 1.40 GB |
-| retention | 2 supplies | 5.9 to 6.0 | 2.07 GB |
-| power | 1 | 5.5 | 2.07 GB |
-| read_access | 2 corners | 4.7 to 4.8 | 2.07 GB |
+| pattern | 5 corners | 10.6 to 11.3 | 2.05 GB |
+| trim | 5 corners | 5.8 to 6.3 | 2.05 GB |
+| reference (slice) | 30 samples | 2.1 to 2.6 a sample, 72.3 in all | 1.4 GB |
+| retention | 2 supplies | 4.6 to 4.7 | 2.05 GB |
+| read_access | 2 corners | 3.4 to 4.1 | 2.05 GB |
+| power | 1 | 2.9 | 2.05 GB |
+| model | 2 supplies | 2.2 to 2.4 | small |
+| flow | 1 | 2.4 | small |
+| lines | 5 corners | 0.5 to 0.8 | 1.6 GB |
+| offset | 5 corners and 30 samples | 0.5 to 0.6 a corner, 0.2 a sample, 9.7 in all | small |
+| logic | 1 | 0.35 | small |
+| cell (slice) | 3 | 0.1 to 0.2 | 0.5 GB |
 | retention_writes (slice) | 2 supplies | 1.3 to 1.6 (its own runs) | 0.2 GB |
-| lines | 5 corners | 0.5 to 0.7 | 1.60 GB |
-| cell (slice) | 3 | 0.05 to 0.07 | 0.50 GB |
-| offset | 5 corners and 30 samples | 0.6 to 0.7 (its own runs) | small |
-| logic | 1 | 1.0 (its own run, block simulations and 65 Icarus runs) | small |
 | refgen | 5 corners | 0.15 (its own runs) | small |
-| model | 2 supplies | 1.8 to 1.9 (its own runs, `signoff sim`) | small |
 | array (clire_array.toml) | 2 supplies, with DRC and LVS | about 0.6 | small |
 
-A macro run holds about 2.1 GB, so a machine with 24 GB must not run more than about nine at once. The whole `.ci/run` on a clean clone, with ../shared beside it and an empty HOME, took 31 min 11 s of wall time and 234 CPU minutes (232.5 user and 1.9 system) on this 8-core machine, which misses the plan's 180 CPU minutes. A 2-core machine would need about two hours, at CI's limit of 120 minutes.
+The pattern, read access and power benches run with device bypass, xtrtol 3 and reltol 2e-3, the trim and retention benches with bypass and xtrtol 3, and the reference bench with bypass at the XSPICE default of xtrtol 1, because its figure sits on the isolation kick (the comparisons behind these settings are in the design failures). The power bench starts at the forced reset code, the search takes three cycles a bit, and a mismatch sample of the offset bench runs the fresh level alone.
+
+The whole `.ci/run` on a clean clone, with ../shared beside it and an empty HOME, took 32 min 25 s of wall time and 212 CPU minutes (209.6 user and 2.6 system) on this 8-core machine. No bench run is above 12 CPU minutes, but the whole misses the plan's 180 CPU minutes by 32, and the 30 samples of the reference bench take a third of it. A 2-core machine would need about 106 minutes of CPU on each core, inside CI's 120 minutes with little to spare. A macro run holds about 2.05 GB, so a machine with 24 GB must not run more than about nine at once.
 
 ## Array layout
 
