@@ -124,12 +124,12 @@ The first cut was reviewed against its own waveforms, with diagnostic copies of 
      - serious
      - REF after the trim was worse than before it, and the mean of the halves rose about 13 mV while the share switch closed.
      - Probes of the REF-side amplifier inputs and of each half's charge placed the rise in the share switch and its dummies (channel charge that depends on each half's level, and devices in two width bins) and in ISO's edge coupling through the isolation channels, not in the inputs, which returned as much charge as they took (see the design failures). The share switch and dummies are now one finger size with level compensation, the halves settle before isolation, and the error is taken on the amplifier inputs.
-     - Reference generator bench at every corner (rows refgen_share_spread and refgen_settle, met) and the reference bench. With linear capacitors in place of the REF inputs the halves sit 1.42 mV above the midpoint at isolation against 3.05 mV with the inputs (tt, code 8). reference_error is still missed: the search moves REF by 0 to 3 codes where about one is due (see FC4).
+     - Reference generator bench at every corner (rows refgen_share_spread and refgen_settle, met) and the reference bench. With linear capacitors in place of the REF inputs the halves sit 1.42 mV above the midpoint at isolation against 3.05 mV with the inputs (tt, code 8). reference_error is still missed in 3 of 30 samples (0.27 to 25.6 mV after the trim, 5.6 to 9.9 mV at the reset code, clean-clone CI), because the calibration reads, with both halves at one level, see REF about one code lower than a normal read does (see FC4).
    * - FC2
      - serious
      - A fresh 1 swung 0.55 V at tt and the PMOS read-line switches lost their overdrive near 1.0 V at sf_cold.
      - A wordline kill from the timing detector, develop loads that double every read line and three timing cells bound the swing, and the share switch is sized for the lowest level of any corner.
-     - Pattern bench at every corner (project rows develop_swing_low and develop_swing_high) and the offset bench at three common levels. Missed: 190 mV at fs_hot and 207 mV at ss_cold, 435 mV at ff_hot, and the pattern reads 504 bits at ss_cold and 401 at fs_hot (all in ``signoff/pending``). Every corner resolves 5 mV at 1.2 V.
+     - Pattern bench at every corner (project rows develop_swing_low and develop_swing_high) and the offset bench at three common levels. The pattern reads 512 bits at every corner. The swing rows are missed: 189.5 mV at fs_hot and 197.6 mV at ss_cold, 430.0 mV at ff_hot (in ``signoff/pending``). Every corner resolves 5 mV at 1.2 V.
    * - FC3
      - serious
      - REF was taken on the lines with the isolation switches still on, and their turn-off kicked each input by a level-dependent amount.
@@ -139,12 +139,12 @@ The first cut was reviewed against its own waveforms, with diagnostic copies of 
      - serious
      - The search rounded twice, once in each phase and again in the mean of the two codes.
      - Each code bit is decided on a read of an all-0 row and a read of an all-1 row together, by the majority of 32 amplifier outputs, so the half step rounds once.
-     - Trim bench at every corner (rows trim_settle and trim_code) and the reference bench over 30 samples. The search settles in 15 to 19 cycles and lands within one code of the sweep's best at four corners, two at sf_cold, where the calibration reads see the reference lower than normal reads do (pending).
+     - Trim bench at every corner (rows trim_settle and trim_code) and the reference bench over 30 samples. The search takes three cycles a bit, settles in 12 to 15 cycles and lands within one code of the sweep's best at every corner (met).
    * - FC5
      - serious
      - CI took 58 minutes and 282 CPU minutes, beyond a 2-core machine's 120 minutes.
-     - xtrtol 3 (7 for the pattern bench), a 20 ns step ceiling through the retention holds, the sampled reference bench on a slice of three rows, and the cell bench split from the line capacitances.
-     - The CPU time of every bench run, recorded in the README. Not closed: a run of the pattern bench takes 10.6 to 22.9 CPU minutes, above the 12 of the plan, and the whole CI exceeds 180 CPU minutes (see the README).
+     - Device bypass in the macro benches, xtrtol 3 (1 for the reference bench) and reltol 2e-3 for the benches whose figures are bits, edges and charge, a 20 ns step ceiling through the retention holds, the sampled reference bench on a slice of three rows, a search of three cycles a bit, the power bench at the forced reset code and a mismatch sample of the offset bench at one level.
+     - The CPU time of every bench run, recorded in the README. Every bench run is within 12 CPU minutes (the pattern bench 10.6 to 11.3). Not closed: the whole clean-clone CI takes 212 CPU minutes against 180, a third of it in the 30 reference samples (see the README).
    * - FC6
      - moderate
      - The half-step node was clamped below ground by its reset nfet, so the half step was 0.18 to 0.26 of a step.
@@ -154,7 +154,7 @@ The first cut was reviewed against its own waveforms, with diagnostic copies of 
      - moderate
      - The halves were 10 mV apart when the isolation switches began to open.
      - Two more long stages between the share and the isolation, and a share switch doubled with the halves.
-     - Trim bench at every corner (project row halves_apart, within 2 mV) and the reference generator bench (refgen_settle). Met: -0.08 to +0.05 mV at isolation.
+     - Trim bench at every corner (project row halves_apart, within 2 mV) and the reference generator bench (refgen_settle). Met: -0.04 to +0.09 mV at isolation.
    * - FC8
      - moderate
      - Kickback from sixteen amplifiers on the joined halves against one on each data bitline.
