@@ -234,7 +234,7 @@ Every plot is written by ``scripts/plots.py`` and repeated with ``make plots``, 
 
 .. figure:: plots/retention.png
 
-   Worst read margin against hold time at ff_hot for both supplies, from the model testbench (``make plots-retention``). The solid lines are the transistors' hold run (schematic cells with the drawn array's wiring, one word's columns, the replicas and the share at code 8) and the dashed lines the behavioural model with its parameters from block simulations at the same corner and supply. Retention is where a curve crosses the 50 mV line: 883 us (transistors) and 835 us (model) at 1.62 V, 1444 us and 1489 us at 1.98 V. The macro's own retention bench keeps 141.5 mV and 194.4 mV after 10 us on the extracted array, against about 180 mV and 240 mV for this hold run, which therefore gives more margin than the macro.
+   Worst read margin against hold time at ff_hot for both supplies, from the model testbench (``make plots-retention``). The solid lines are the transistors' hold run (schematic cells with the drawn array's wiring, one word's columns, the replicas and the share at code 8) and the dashed lines the behavioural model with its parameters from block simulations at the same corner and supply. Retention is where a curve crosses the 50 mV line: 883 us (transistors) and 835 us (model) at 1.62 V, 1444 us and 1489 us at 1.98 V. The hold run reads at code 8 with no search. At 1.62 V its curves start about 40 mV above the 141.5 mV that the macro's retention bench keeps after 10 us on the extracted array, so its retention time is likely longer than the macro's. That difference has not been traced.
 
 The histograms of the reference error and the latch offset (``make plots-mismatch``) are drawn either from the 200-sample record of ``make mismatch`` or from the 30 samples of a whole sign-off run. The 200-sample record has not been run, because it takes several hundred CPU minutes, so the plot shows the 30 samples of the sign-off run named in its title.
 
