@@ -124,7 +124,7 @@ One access takes one clock cycle. The rising edge registers CE, WE, the address 
    * - TC0 to TC3
      - updated on every rising edge
 
-At ss_cold the read wordline rises 11.0 ns after the rising edge of the read cycle and DOUT15 crosses VDD/2 about 16.6 ns after it, which leaves 3.4 ns before the next edge (read access testbench, extracted array with schematic periphery, ``signoff sim signoff/clire.toml read_access --corner ss_cold --samples 0``, the run of the read plot below). Note that the write pulse end and the read access time are rows of the results. RST_N acts asynchronously, so its release must be kept away from the rising edge of CLK. The testbenches hold it low for two cycles and release it 5 ns after a rising edge.
+At ss_cold the read wordline rises 11.0 ns after the rising edge of the read cycle and DOUT15 crosses VDD/2 about 16.8 ns after it, which leaves 3.2 ns before the next edge (read access testbench, extracted array with schematic periphery, ``signoff sim signoff/clire.toml read_access --corner ss_cold --samples 0``, the run of the read plot below). Note that the write pulse end and the read access time are rows of the results. RST_N acts asynchronously, so its release must be kept away from the rising edge of CLK. The testbenches hold it low for two cycles and release it 5 ns after a rising edge.
 
 Retention
 ---------
