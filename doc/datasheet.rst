@@ -226,7 +226,7 @@ Every plot is written by ``scripts/plots.py`` and repeated with ``make plots``, 
 
 .. figure:: plots/trim.png
 
-   Reference error against the trim code at tt (trim testbench, extracted array, ``make plots-trim``). Each point is a read of row 5 at a forced code, and the square is the read at the searched code. The searched read is the first read after row 5 was written and sits 13.7 mV above the sweep's read at the same code, which follows a read (an open finding of the design failures).
+   Reference error against the trim code at tt (trim testbench, extracted array, ``make plots-trim``). Each point is a read of row 5 at a forced code, and the square is the read at the searched code. The searched read, at a code held since the search ended, sits 13.7 mV above the sweep's read at the same code, which follows a change of code (an open finding of the design failures).
 
 .. figure:: plots/array.png
 

@@ -167,5 +167,5 @@ Model hold run cut short by its stop time
 Amplifier offset at the top of the range
    At the vdd level the offset bench gives 10.0 mV at ff_hot and 7.0 mV at fs_hot against the 3 mV row. As the isolation switches open, eight of them dump charge onto each floating REF half, which rises three to four times as far as a bitline, and each REF input follows part of that rise until its switch is off. A pull-up of 1.68 um in place of 0.84 um in the local isolation buffer turns the switches off sooner and gave 9.0 mV at ff_hot, 6.0 mV at fs_hot and 2.7 mV at tt (3.9 mV at ff_hot on the fresh level), so it was not taken. The rows stay in the pending list.
 
-First read after a write sees a different kick (open)
-   In the trim bench at tt (``make plots-trim``) the read of row 5 at the searched code 8, the first read after row 5 was written, gave a reference error of +17.5 mV, while the sweep's forced read at code 8, which follows a read, gave +3.8 mV. The halves had shared to the same point in both (2.2 and 3.4 mV above the midpoint at isolation), but the REF inputs were kicked 183 to 188 mV as the isolation switches opened against 146 to 155 mV, and the bitline inputs 162 to 179 mV against 140 to 161 mV. The search decides on reads that follow reads, so a read after a write sits about one code away from where the search put it, which is the one-code bias of the reference row. The reference bench's trimmed read also follows the write of its row. The cause is not traced yet. Candidates are the floating middle nodes of the SAE boost capacitors and the amplifier tail, whose charge depends on how long ago the last evaluation was.
+A held trim code reads differently from a fresh one (open)
+   In the trim bench at tt (``make plots-trim``) the read of row 5 at the searched code 8, a code held since the search ended, gave a reference error of +17.5 mV, while the sweep's forced read at code 8, the first read after the code changed from 7, gave +3.8 mV. The sweep's steps are uneven as well: codes 9 and 10 both give +19 mV. The halves had shared to the same point in both reads at code 8 (2.2 and 3.4 mV above the midpoint at isolation), but the REF inputs were kicked 183 to 188 mV as the isolation switches opened against 146 to 155 mV. In the reference bench at tt with no mismatch, where the search ended at the reset code, the read after the write of row 5 and the read after it gave 7.9 and 8.7 mV, so the write before a read is not the cause. The search moves the code between its calibration reads and the trimmed read holds it, which fits the one-code bias of the reference row. The cause is not traced. The trim unit's series nodes and the amplifiers' floating tails are the first suspects.
