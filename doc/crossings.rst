@@ -1,7 +1,7 @@
 Crossings
 =========
 
-Each block's shortest bench was run once at the crossings that the specification's ranges allow, outside CI, with ``make crossings`` (``crossings/clire.toml`` and ``crossings/clire_array.toml``, which add these corners to the sign-off configurations). The array bench was run with ``signoff sim crossings/clire_array.toml array``. The macro's shortest bench is the reference bench on its schematic slice. Benches whose rows carry supply points ran at both 1.62 and 1.98 V at each crossing.
+Each block's shortest bench was run once at the crossings that the specification's ranges allow, outside CI, with ``make crossings`` (``crossings/clire.toml`` and ``crossings/clire_array.toml``, which add these corners to the sign-off configurations). The array bench was run with ``signoff sim crossings/clire_array.toml array``. The macro's shortest bench is the reference bench on its schematic slice. Benches whose rows carry supply points ran at both 1.62 and 1.98 V at each crossing. These runs were made before the slices took the extracted wiring, before the search took three cycles a bit and before the replica write window moved, and they have not been repeated on the present design.
 
 .. list-table::
    :header-rows: 1
