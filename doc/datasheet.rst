@@ -226,7 +226,7 @@ Every plot is written by ``scripts/plots.py`` and repeated with ``make plots``, 
 
 .. figure:: plots/trim.png
 
-   Reference error against the trim code at tt (trim testbench, extracted array, ``make plots-trim``). Each point is a read of row 5 at a forced code, and the square is the read at the searched code. The searched read, at a code held since the search ended, sits 13.7 mV above the sweep's read at the same code, which follows a change of code (an open finding of the design failures).
+   Reference error against the trim code at tt (trim testbench, extracted array, ``make plots-trim``). Each point is a read of row 5 at a forced code, and the square is the read at the searched code. The searched read sits 13.7 mV above the sweep's read at the same code. The trim testbench runs at xtrtol 3, and two reads at one held code scatter by up to 9 mV in it (see the design failures), so each point carries that uncertainty.
 
 .. figure:: plots/array.png
 

@@ -167,5 +167,5 @@ Model hold run cut short by its stop time
 Amplifier offset at the top of the range
    At the vdd level the offset bench gives 10.0 mV at ff_hot and 7.0 mV at fs_hot against the 3 mV row. As the isolation switches open, eight of them dump charge onto each floating REF half, which rises three to four times as far as a bitline, and each REF input follows part of that rise until its switch is off. A pull-up of 1.68 um in place of 0.84 um in the local isolation buffer turns the switches off sooner and gave 9.0 mV at ff_hot, 6.0 mV at fs_hot and 2.7 mV at tt (3.9 mV at ff_hot on the fresh level), so it was not taken. The rows stay in the pending list.
 
-A held trim code reads differently from a fresh one (open)
-   In the trim bench at tt (``make plots-trim``) the read of row 5 at the searched code 8, a code held since the search ended, gave a reference error of +17.5 mV, while the sweep's forced read at code 8, the first read after the code changed from 7, gave +3.8 mV. The sweep's steps are uneven as well: codes 9 and 10 both give +19 mV. The halves had shared to the same point in both reads at code 8 (2.2 and 3.4 mV above the midpoint at isolation), but the REF inputs were kicked 183 to 188 mV as the isolation switches opened against 146 to 155 mV. In the reference bench at tt with no mismatch, where the search ended at the reset code, the read after the write of row 5 and the read after it gave 7.9 and 8.7 mV, so the write before a read is not the cause. The search moves the code between its calibration reads and the trimmed read holds it, which fits the one-code bias of the reference row. The cause is not traced. The trim unit's series nodes and the amplifiers' floating tails are the first suspects.
+Trim sweep reads scatter at xtrtol 3 (open)
+   In the trim bench at tt (``make plots-trim``) the read of row 5 at the searched code 8 gave a reference error of +17.5 mV and the sweep's forced read at code 8 +3.8 mV, and the sweep's steps were uneven (codes 9 and 10 both +19 mV). A copy of the bench that read every forced code twice in a row (outside CI) gave pairs such as -16.5 and -25.7 mV at code 4, -0.4 and -7.1 mV at code 6 and 8.7 and 4.3 mV at code 8, so reads at one held code scatter by up to 9 mV. That is the size of the integration error that xtrtol 3 left on the reference bench, where the trim bench still runs, so the sweep's best code and the searched error carry that uncertainty. In the reference bench at tt with no mismatch (XSPICE default tolerance), the read after the write of row 5 and the read after it gave 7.9 and 8.7 mV. The one-code bias of the reference row is not explained by these runs.
