@@ -397,7 +397,8 @@ def parse_model_reads(text):
 def compile_model(folder, bench="clire_retention_tb"):
     image = Path(folder) / f"{bench}.vvp"
     sources = [str(ROOT / source) for source in MODEL_SOURCES + [f"model/{bench}.sv"]]
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + sources, capture_output=True, text=True)
+    done = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(image)] + sources,
+                          capture_output=True, text=True)
     if done.returncode:
         raise ModelError(f"iverilog failed: {done.stderr.strip()}")
     return image

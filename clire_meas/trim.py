@@ -88,6 +88,11 @@ def sweep(record, schedule, vdd):
     return errors
 
 
+def best_code(errors):
+    """The swept code whose reference error is smallest in magnitude."""
+    return min(errors, key=lambda index: abs(errors[index]))
+
+
 def figures(record, schedule, vdd):
     times = searched_read(record, schedule, vdd)
     code = code_at(record, times["sae"], vdd)
@@ -100,7 +105,7 @@ def figures(record, schedule, vdd):
     settle_cycles = changes[-1] + 1 if changes else 1
 
     errors = sweep(record, schedule, vdd)
-    best = min(errors, key=lambda index: abs(errors[index]))
+    best = best_code(errors)
     return {"settle_cycles": settle_cycles, "searched_code": code, "best_code": best,
             "code_distance": abs(code - best), "searched_error_mv": reads.reference_error_mv(record, times),
             "halves_apart_mv": reads.halves_apart_mv(record, times),

@@ -169,3 +169,42 @@ Amplifier offset at the top of the range
 
 Trim sweep reads scatter at xtrtol 3 (open)
    In the trim bench at tt (``make plots-trim``) the read of row 5 at the searched code 8 gave a reference error of +17.5 mV and the sweep's forced read at code 8 +3.8 mV, and the sweep's steps were uneven (codes 9 and 10 both +19 mV). A copy of the bench that read every forced code twice in a row (outside CI) gave pairs such as -16.5 and -25.7 mV at code 4, -0.4 and -7.1 mV at code 6 and 8.7 and 4.3 mV at code 8, so reads at one held code scatter by up to 9 mV. That is the size of the integration error that xtrtol 3 left on the reference bench, where the trim bench still runs, so the sweep's best code and the searched error carry that uncertainty. In the reference bench at tt with no mismatch (XSPICE default tolerance), the read after the write of row 5 and the read after it gave 7.9 and 8.7 mV. The one-code bias of the reference row is not explained by these runs.
+
+Model and logic
+---------------
+
+Model bench halves overloaded
+   In the first hold run of the model bench both inputs of every half amplifier sat on the half, so the halves developed about 15% less than a data line (314 against 372 mV) and REF sat about 29 mV above the midpoint at code 8. The line input of each half amplifier now sits at vdd, and each half carries seven amplifiers plus the data column's one.
+
+Model timing run without a supply
+   The first timing run of the model bench had no supply source, so every node sat near 1.05 V. Every model deck now has its vsupply.
+
+Model hold sources rounded
+   Source times printed to six significant digits gave non-increasing PWL points at holds near 100 us and a wrong margin trend. The source times are printed to twelve digits.
+
+Leakage sweep under gmin at 0 C
+   With gmin at 1e-15 S about 1 fA a volt flowed from the storage node, as large as the leakage of a held 1 at 0 C (about 10 fA). The model's leakage sweep runs at gmin 1e-18 S, and its hold run keeps 1e-15 S.
+
+Icarus test of unknown bits
+   Icarus 13's $isunknown returned 1 for a known 4-bit value, so the model skipped every read. The core tests the reduction XOR against x instead.
+
+Icarus case on a string
+   A case statement on a string compiled, but vvp printed an operand width mismatch and still exited 0. The logic bench uses if chains, and its driver fails on any line it cannot parse.
+
+Logic bench TRIM_FORCE reads failed
+   The bench's idle driver randomised TV while TRIM_FORCE was high. It no longer touches TV.
+
+Logic bench read mismatch after a reset
+   The scoreboard counted a write that a reset cleared before the core took it. The write taken at the last edge is tracked, and a reset before the next edge marks its row unknown.
+
+Logic bench DOUT checked too late
+   DOUT was compared two edges after the read, but a back-to-back read had overwritten it by then. It is compared 1 ns after the next edge.
+
+Logic bench figures on stdout
+   signoff takes every name = value line of a command bench as a figure. The logic bench prints only its two figures on stdout and everything else to stderr and logic.log.
+
+Flow check of parasitics
+   The first check of the annotation found five drivers without parasitics at every corner: the clock tree's dummy loads and two unused half-adder outputs, whose nets have no load. The check now fails only on a driver that has a load.
+
+Flow power that read as NaN
+   Python reads -nan as a number, and NaN passed the check that the power parts add up, so a garbled Total line was accepted. The parser now requires finite values.

@@ -110,7 +110,7 @@ def trim_plot(folder, out, corner_name="tt"):
     errors = trim.sweep(record, schedule, vdd)
     searched = trim.searched_read(record, schedule, vdd)
     code = trim.code_at(record, searched["sae"], vdd)
-    best = min(errors, key=lambda index: abs(errors[index]))
+    best = trim.best_code(errors)
     codes = sorted(errors)
 
     plt = pyplot()

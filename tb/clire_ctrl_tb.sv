@@ -380,11 +380,7 @@ module clire_ctrl_tb;
     repeat (after)
       @(posedge CLK);
     #7;
-    assert_reset(label);
-    repeat (2)
-      @(negedge CLK);
-    release_reset();
-    search(label, settled);
+    restart(label, settled);
   endtask
 
   // Reset hits a write either before the core takes it (delay below one
@@ -401,11 +397,7 @@ module clire_ctrl_tb;
       #(delay - 0.5);
       drive_idle();
     end
-    assert_reset(label);
-    repeat (2)
-      @(negedge CLK);
-    release_reset();
-    search(label, settled);
+    restart(label, settled);
   endtask
 
   task automatic finish();

@@ -1,4 +1,3 @@
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -242,11 +241,6 @@ def test_wiring_comes_from_the_slice(tmp_path):
 # the model itself
 
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
-                                  reason="Icarus is not installed")
-
-
-@needs_icarus
 def test_model_retention_has_the_known_answer(tmp_path):
     # constant 10 pA on 10 fF drops a held 1 by 1 mV/us from 1.0 V; the read swing is
     # (v - 0.4) with a = 1e-5 A/V, 1 ns and 10 fF, so the margin (v - 0.4) / 2 reaches 50 mV
@@ -255,7 +249,6 @@ def test_model_retention_has_the_known_answer(tmp_path):
     assert retention == pytest.approx(500e-6, rel=0.005)
 
 
-@needs_icarus
 @pytest.mark.parametrize("change", ["drop", "unknown", "garbled"])
 def test_model_refuses_a_bad_parameter_file(tmp_path, change):
     lines = (CASES / "model_linear.params").read_text().splitlines()
@@ -272,7 +265,6 @@ def test_model_refuses_a_bad_parameter_file(tmp_path, change):
         model.run_model(image, path, 10e-6, 10e-6, 2)
 
 
-@needs_icarus
 def test_model_refuses_a_missing_parameter_file(tmp_path):
     image = model.compile_model(tmp_path)
     with pytest.raises(model.ModelError):
@@ -297,7 +289,6 @@ def test_trim_output_refuses_garbled_text(text):
         model.parse_trim(text)
 
 
-@needs_icarus
 def test_trim_search_lands_on_the_best_code(tmp_path):
     # 8 mV steps: -30 mV is best met by code 12 (+2 mV), and the span ends at codes 0 and 15
     rows = model.trim_record(tmp_path, CASES / "model_linear.params")
