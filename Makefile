@@ -46,9 +46,9 @@ check: all
 clean:
 	rm -rf $(BUILD)
 
-STIMULI := pattern retention read_access reference power
+STIMULI := pattern retention read_access reference trim power
 all: $(STIMULI:%=$(BUILD)/stim/%.spice)
 
-$(BUILD)/stim/%.spice: clire_meas/stimulus.py
+$(BUILD)/stim/%.spice: clire_meas/stimulus.py rtl/clire_ctrl.sv
 	@mkdir -p $(@D)
 	$(PYTHON) -m clire_meas.stimulus $* > $@

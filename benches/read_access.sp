@@ -10,7 +10,7 @@ CLIRE read access: zeros, ones, zeros and a single one written to the far row an
 
 .control
 set num_threads=1
-save v(xdut.rwl15) v(xdut.s15) v(xdut.sb15) v(xdut.share_n) v(xdut.iso) v(xdut.sae) v(xdut.ref_a)
+save v(ready) v(xdut.rwl15) v(xdut.s15) v(xdut.sb15) v(xdut.share_n) v(xdut.iso) v(xdut.sae) v(xdut.ref_a)
 + v(xdut.ref_b) v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5)
 + v(xdut.rbl6) v(xdut.rbl7) v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11) v(xdut.rbl12)
 + v(xdut.rbl13) v(xdut.rbl14) v(xdut.rbl15) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4)
@@ -21,7 +21,7 @@ run
 rusage
 set wr_singlescale
 set wr_vecnames
-wrdata read_access.dat v(xdut.rwl15) v(xdut.s15) v(xdut.sb15) v(xdut.share_n) v(xdut.iso) v(xdut.sae)
+wrdata read_access.dat v(ready) v(xdut.rwl15) v(xdut.s15) v(xdut.sb15) v(xdut.share_n) v(xdut.iso) v(xdut.sae)
 + v(xdut.ref_a) v(xdut.ref_b) v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4)
 + v(xdut.rbl5) v(xdut.rbl6) v(xdut.rbl7) v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11)
 + v(xdut.rbl12) v(xdut.rbl13) v(xdut.rbl14) v(xdut.rbl15) v(dout0) v(dout1) v(dout2) v(dout3)

@@ -12,7 +12,7 @@ CLIRE retention: a word and its inverse written, clock stopped high for 10 us, r
 .control
 set num_threads=1
 echo gmin = 1e-15
-save v(xdut.rwl5) v(xdut.share_n) v(xdut.iso) v(xdut.sae) v(xdut.ref_a) v(xdut.ref_b) v(xdut.rbl0)
+save v(ready) v(xdut.rwl5) v(xdut.share_n) v(xdut.iso) v(xdut.sae) v(xdut.ref_a) v(xdut.ref_b) v(xdut.rbl0)
 + v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5) v(xdut.rbl6) v(xdut.rbl7)
 + v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11) v(xdut.rbl12) v(xdut.rbl13) v(xdut.rbl14)
 + v(xdut.rbl15) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8)
@@ -29,7 +29,7 @@ run
 rusage
 set wr_singlescale
 set wr_vecnames
-wrdata retention.dat v(xdut.rwl5) v(xdut.share_n) v(xdut.iso) v(xdut.sae) v(xdut.ref_a)
+wrdata retention.dat v(ready) v(xdut.rwl5) v(xdut.share_n) v(xdut.iso) v(xdut.sae) v(xdut.ref_a)
 + v(xdut.ref_b) v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5)
 + v(xdut.rbl6) v(xdut.rbl7) v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11) v(xdut.rbl12)
 + v(xdut.rbl13) v(xdut.rbl14) v(xdut.rbl15) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)

@@ -8,14 +8,11 @@ SAMPLE_BEFORE_EDGE = 0.5e-9
 def bits_correct(record, schedule, vdd):
     """Correct bits over all checked reads, and the cycle at which READY was first high."""
     time = waves.signal(record, "time")
-    ready = waves.signal(record, "ready")
     dout = [waves.signal(record, f"dout{bit}") for bit in range(16)]
     checked = [read for read in schedule.reads() if schedule.cycles[read[0]].tag == "check"]
     if not checked:
         raise waves.WaveError("the schedule has no checked reads")
-    first = checked[0][0] - 16
-    if waves.value_at(time, ready, schedule.rises[first]) < vdd / 2:
-        raise waves.WaveError(f"READY is low at the first access (cycle {first})")
+    reads.require_ready(record, schedule, vdd)
     correct = 0
     for cycle, _, expected in checked:
         when = schedule.rises[cycle + 1] - SAMPLE_BEFORE_EDGE

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import post, stimulus, waves
+from . import post, reads, stimulus, waves
 
 
 def power_mw(record, schedule, vdd):
@@ -22,9 +22,7 @@ def power_mw(record, schedule, vdd):
 
 
 def figures(record, schedule, vdd):
-    first = schedule.rises[schedule.index("power")[0]]
-    if waves.value_at(waves.signal(record, "time"), waves.signal(record, "ready"), first) < vdd / 2:
-        raise waves.WaveError("READY is low at the first power cycle")
+    reads.require_ready(record, schedule, vdd)
     return {"power_mw": power_mw(record, schedule, vdd)}
 
 

@@ -6,6 +6,7 @@ COLUMN = 15
 
 
 def figures(record, schedule, vdd):
+    reads.require_ready(record, schedule, vdd)
     time = waves.signal(record, "time")
     accesses = [read for read in schedule.reads() if schedule.cycles[read[0]].tag == "access"]
     if len(accesses) < 2:

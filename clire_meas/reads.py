@@ -1,5 +1,7 @@
 """Events and levels of one read in the macro benches."""
 
+from pathlib import Path
+
 from . import waves
 
 SHARE_CLOSING = 0.9
@@ -92,3 +94,99 @@ def word(record, times, vdd, before=0.5e-9):
 
 def bits_correct(found, expected):
     return 16 - bin((found ^ expected) & 0xFFFF).count("1")
+
+
+def require_ready(record, schedule, vdd):
+    """Fail unless READY is high at the rising edge that takes the schedule's first access."""
+    first = schedule.first_access()
+    if level(record, "ready", schedule.rises[first]) < vdd / 2:
+        raise waves.WaveError(f"READY is low at the first access (cycle {first})")
+    return first
+
+
+def require_word(record, times, vdd, expected, what):
+    found = word(record, times, vdd)
+    if found != expected:
+        raise waves.WaveError(f"{what} read 0x{found:04X} where 0x{expected:04X} was written")
+    return found
+
+
+CODE_PINS = [f"tc{bit}" for bit in range(4)]
+
+
+def code_at(record, when, vdd):
+    return sum((level(record, pin, when) > vdd / 2) << bit for bit, pin in enumerate(CODE_PINS))
+
+
+def inputs_mv(record, times):
+    """REF input minus RBL input of each of the 16 amplifiers at latch enable."""
+    when = times["latch"]
+    return [(level(record, f"xdut.xsense{bit}.gn", when) - level(record, f"xdut.xsense{bit}.gp", when)) * 1e3
+            for bit in range(16)]
+
+
+def calibration_reads(record, schedule, vdd, rows=(0, 1)):
+    """(cycle, row) of every read of the search, from the reset release until READY rises.
+
+    A cycle counts as a calibration read when the read wordline of one of the search's rows rises in it.
+    """
+    time = waves.signal(record, "time")
+    release = schedule.release()
+    ready = waves.crossing(time, waves.signal(record, "ready"), vdd / 2, "rise", after=release)
+    found = []
+    for cycle, start in enumerate(schedule.rises[:-1]):
+        if not release < start < ready:
+            continue
+        edge = schedule.rises[cycle + 1]
+        risen = []
+        for row in rows:
+            try:
+                waves.crossing(time, waves.signal(record, f"xdut.rwl{row}"), vdd / 2, "rise", after=start, before=edge)
+                risen.append(row)
+            except waves.WaveError:
+                pass
+        if len(risen) > 1:
+            raise waves.WaveError(f"rows {risen} are read together in cycle {cycle}")
+        found += [(cycle, row) for row in risen]
+    if not found:
+        raise waves.WaveError("the search made no calibration read")
+    return found
+
+
+def calibration_record(record, schedule, vdd):
+    """Code, row, votes and the amplifiers' inputs of every calibration read, in the order of the search.
+
+    A vote is an amplifier whose output went high, that is, one that found REF above its bitline.
+    """
+    found = []
+    for cycle, row in calibration_reads(record, schedule, vdd):
+        times = events(record, schedule, cycle, row, vdd)
+        inputs = inputs_mv(record, times)
+        mean = sum(inputs) / len(inputs)
+        sigma = (sum((value - mean) ** 2 for value in inputs) / (len(inputs) - 1)) ** 0.5
+        latched = word(record, times, vdd)
+        found.append({"cycle": cycle, "row": row, "code": code_at(record, times["sae"], vdd),
+                      "votes": bin(latched).count("1"), "word": latched, "inputs_mv": inputs,
+                      "input_mean_mv": mean, "input_sigma_mv": sigma,
+                      "error_mv": reference_error_mv(record, times)})
+    return found
+
+
+def calibration_figures(reads_found):
+    """Figures cal1_... calN_... of the calibration reads, numbered in the order of the search."""
+    figures = {}
+    for number, read in enumerate(reads_found, start=1):
+        for name in ("row", "code", "votes"):
+            figures[f"cal{number}_{name}"] = read[name]
+        for name in ("error_mv", "input_mean_mv", "input_sigma_mv"):
+            figures[f"cal{number}_{name}"] = read[name]
+    return figures
+
+
+def write_calibration_csv(path, reads_found):
+    """One line per amplifier and calibration read: read number, cycle, row, code, bit, input and vote."""
+    lines = ["read,cycle,row,code,bit,input_mv,vote"]
+    for number, read in enumerate(reads_found, start=1):
+        for bit, value in enumerate(read["inputs_mv"]):
+            lines.append(f"{number},{read['cycle']},{read['row']},{read['code']},{bit},{value:.4f},{read['word'] >> bit & 1}")
+    Path(path).write_text("\n".join(lines) + "\n")

@@ -4,6 +4,7 @@ from . import post, reads, stimulus, waves
 
 
 def figures(record, schedule, vdd):
+    reads.require_ready(record, schedule, vdd)
     expected = schedule.reads()
     found = {}
     for tag, suffix in (("hold", ""), ("hold2", "_20us")):

@@ -2,7 +2,9 @@
 
 import argparse
 import dataclasses
+import re
 import sys
+from pathlib import Path
 
 PERIOD = 20e-9
 HIGH = 10e-9
@@ -10,9 +12,28 @@ FIRST_RISE = 10e-9
 EDGE = 100e-12
 INPUT_DELAY = 5e-9
 SOURCE_OHMS = 1000
-WAIT = 16
 WORD = 0xA5A5
 ROW = 5
+
+
+CONTROL = Path(__file__).resolve().parent.parent / "rtl" / "clire_ctrl.sv"
+LAST_STEP = re.compile(r"localparam\s+logic\s*\[\d+:0\]\s*LastStep\s*=\s*\d+'d(\d+)\s*;")
+
+
+def search_edges(source=CONTROL):
+    """Rising edges from the reset release to READY, read from the control logic's last search step.
+
+    Step 0 is taken at the first edge after the release and READY rises at the edge of the last step.
+    """
+    found = LAST_STEP.findall(Path(source).read_text())
+    if len(found) != 1:
+        raise ValueError(f"{source} does not declare LastStep exactly once")
+    return int(found[0]) + 1
+
+
+# one idle cycle past READY before the first access
+SEARCH_EDGES = search_edges()
+WAIT = SEARCH_EDGES + 1
 
 
 @dataclasses.dataclass
@@ -52,6 +73,14 @@ class Schedule:
 
     def index(self, tag):
         return [index for index, cycle in enumerate(self.cycles) if cycle.tag == tag]
+
+    def first_access(self):
+        """Index of the first read or write after the last reset cycle."""
+        last = max((index for index, cycle in enumerate(self.cycles) if cycle.reset), default=-1)
+        found = [index for index, cycle in enumerate(self.cycles) if index > last and cycle.op != "nop"]
+        if not found:
+            raise ValueError("the schedule has no access after its reset")
+        return found[0]
 
     def release(self):
         """Time at which reset is last released."""
@@ -132,15 +161,20 @@ def read_access():
 def reference():
     """The search, a word written, then one read at the searched code and one forced to the reset code."""
     cycles = startup()
-    cycles += [Cycle("write", ROW, WORD), Cycle("read", ROW, tag="trimmed")]
+    cycles += [Cycle("write", ROW, WORD), Cycle("read", ROW, tag="trimmed"), Cycle("read", ROW, tag="later")]
     cycles += [Cycle("read", ROW, force=True, code=8, tag="untrimmed"), Cycle()]
     return Schedule(cycles)
 
 
+REPEATED_CODES = (7, 8)
+
+
 def trim():
+    """The search, a word written, two reads at the searched code, the 16 forced codes, then two codes again."""
     cycles = startup()
-    cycles += [Cycle("write", ROW, WORD), Cycle("read", ROW, tag="searched")]
+    cycles += [Cycle("write", ROW, WORD), Cycle("read", ROW, tag="searched"), Cycle("read", ROW, tag="held")]
     cycles += [Cycle("read", ROW, force=True, code=code, tag=f"code{code}") for code in range(16)]
+    cycles += [Cycle("read", ROW, force=True, code=code, tag=f"again{code}") for code in REPEATED_CODES]
     return Schedule(cycles + [Cycle()])
 
 
@@ -153,7 +187,8 @@ def power():
     return Schedule(cycles + [Cycle()])
 
 
-BENCHES = {"pattern": pattern, "retention": retention, "read_access": read_access, "reference": reference, "trim": trim, "power": power}
+BENCHES = {"pattern": pattern, "retention": retention, "read_access": read_access, "reference": reference, "trim": trim,
+           "power": power}
 
 
 def main(argv=None):

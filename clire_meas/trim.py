@@ -1,91 +1,35 @@
-"""Trim bench: the start-up search on transistors, then a read at each of the 16 forced codes.
-
-Run by signoff as a command bench. The deck is written into $SIGNOFF_DIR around the header and
-cells that signoff gives, and ngspice runs it there on one thread.
-"""
+"""Trim figures: the start-up search on transistors, its calibration reads, and the reads at the 16 forced codes."""
 
 import os
-import re
-import subprocess
-import sys
-from pathlib import Path
 
 from . import post, reads, stimulus, waves
 
-ROOT = Path(__file__).resolve().parent.parent
-# the array is a listed cell, so signoff's netlist holds it, extracted
-SOURCES = ["spice/clire.spice", "spice/clire_decoder.spice", "spice/clire_logic.spice"]
-CODE_PINS = [f"tc{bit}" for bit in range(4)]
-SIGNALS = (["ready", "xdut.rwl5", "xdut.share_n", "xdut.iso", "xdut.sae", "xdut.ref_a", "xdut.ref_b"] + CODE_PINS
-           + [f"xdut.rbl{bit}" for bit in range(16)] + [f"dout{bit}" for bit in range(16)]
-           + [f"xdut.xsense{bit}.{side}" for bit in range(16) for side in ("gp", "gn")])
-FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open", re.I | re.M)
+# DNL of the sweep is judged on the steps between these codes, where the search lands
+DNL_CODES = (4, 12)
 
 
-def resolve(text, folder):
-    """The project's netlist with each $ROOT file linked into the run folder.
-
-    ngspice lowercases the paths of XSPICE model parameters (the d_cosim image), so a project
-    root with capitals would name a file that does not exist and Icarus would never start.
-    The link in the run folder has a lowercase name of its own.
-    """
-    def link(found):
-        target = ROOT / found[1]
-        name = target.name.lower()
-        if not target.is_file():
-            raise waves.WaveError(f"{target} is missing; run make first")
-        (folder / name).unlink(missing_ok=True)
-        (folder / name).symlink_to(target)
-        return name
-    return re.sub(r"\$ROOT/([\w./-]+)", link, text)
+def tagged_read(record, schedule, tag, vdd):
+    """Times and address of the one read tagged tag."""
+    found = schedule.index(tag)
+    if len(found) != 1 or schedule.cycles[found[0]].op != "read":
+        raise waves.WaveError(f"the schedule has no single read tagged {tag}")
+    cycle = found[0]
+    return reads.events(record, schedule, cycle, schedule.cycles[cycle].addr, vdd)
 
 
-def deck(folder, header, netlist):
-    """The bench deck around signoff's header and cells, with the project's own files linked in."""
-    lines = ["CLIRE trim: start-up search, then one read at every forced code",
-             f".include {header}", f".include {netlist}"]
-    for source in SOURCES:
-        text = resolve((ROOT / source).read_text(), folder)
-        (folder / Path(source).name).write_text(text)
-        lines.append(f".include {Path(source).name}")
-    (folder / "stimulus.spice").write_text(stimulus.trim().spice())
-    macro = (ROOT / "benches/macro.inc").read_text() + (ROOT / "benches/loads.inc").read_text()
-    lines += [line for line in macro.splitlines() if not line.lower().startswith(".include")]
-    vectors = " ".join(f"v({name})" for name in SIGNALS)
-    lines += [".include stimulus.spice", ".tran 100p {stimulus_end} 0 1n", ".control", "set num_threads=1",
-              f"save {vectors}", "run", "rusage", "set wr_singlescale", "set wr_vecnames", f"wrdata trim.dat {vectors}", "quit",
-              ".endc", ".end"]
-    path = folder / "trim.sp"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def code_at(record, when, vdd):
-    return sum((reads.level(record, pin, when) > vdd / 2) << bit for bit, pin in enumerate(CODE_PINS))
-
-
-def searched_read(record, schedule, vdd):
-    """Times of the read at the searched code."""
-    searched = [read for read in schedule.reads() if schedule.cycles[read[0]].tag == "searched"]
-    if len(searched) != 1:
-        raise waves.WaveError("the schedule has no single searched read")
-    cycle, row, _ = searched[0]
-    return reads.events(record, schedule, cycle, row, vdd)
+def forced_error(record, schedule, tag, code, vdd):
+    """Reference error of the forced read tagged tag, which must show code on TC and read the written word."""
+    times = tagged_read(record, schedule, tag, vdd)
+    shown = reads.code_at(record, times["sae"], vdd)
+    if shown != code:
+        raise waves.WaveError(f"trim_code shows {shown} in the read forced to code {code}")
+    reads.require_word(record, times, vdd, stimulus.WORD, f"the read at code {code}")
+    return reads.reference_error_mv(record, times)
 
 
 def sweep(record, schedule, vdd):
     """{code: reference error in mV} over the 16 forced-code reads."""
-    errors = {}
-    for index in range(16):
-        forced = schedule.index(f"code{index}")
-        if len(forced) != 1:
-            raise waves.WaveError(f"the schedule has no single read at code {index}")
-        read_times = reads.events(record, schedule, forced[0], schedule.cycles[forced[0]].addr, vdd)
-        shown = code_at(record, read_times["sae"], vdd)
-        if shown != index:
-            raise waves.WaveError(f"trim_code shows {shown} in the read forced to code {index}")
-        errors[index] = reads.reference_error_mv(record, read_times)
-    return errors
+    return {code: forced_error(record, schedule, f"code{code}", code, vdd) for code in range(16)}
 
 
 def best_code(errors):
@@ -93,40 +37,59 @@ def best_code(errors):
     return min(errors, key=lambda index: abs(errors[index]))
 
 
-def figures(record, schedule, vdd):
-    times = searched_read(record, schedule, vdd)
-    code = code_at(record, times["sae"], vdd)
+def dnl_lsb(errors, first=DNL_CODES[0], last=DNL_CODES[1]):
+    """Largest departure of a code step between first and last from the sweep's mean step, in mean steps."""
+    mean = (errors[15] - errors[0]) / 15
+    if mean == 0:
+        raise waves.WaveError("the sweep has no mean step")
+    return max(abs((errors[code + 1] - errors[code]) / mean - 1) for code in range(first, last))
 
-    # the code is read 2 ns after every edge from the reset release to the searched read
+
+def settle_cycles(record, schedule, before, vdd):
+    """Edges from the reset release to the last change of TC, read 2 ns after each edge."""
     release = schedule.release()
-    edges = [rise for rise in schedule.rises if release < rise < times["start"]]
-    codes = [code_at(record, rise + 2e-9, vdd) for rise in edges]
+    edges = [rise for rise in schedule.rises if release < rise < before]
+    codes = [reads.code_at(record, rise + 2e-9, vdd) for rise in edges]
     changes = [index for index in range(1, len(codes)) if codes[index] != codes[index - 1]]
-    settle_cycles = changes[-1] + 1 if changes else 1
+    return changes[-1] + 1 if changes else 1
+
+
+def figures(record, schedule, vdd, folder=None):
+    reads.require_ready(record, schedule, vdd)
+    times = tagged_read(record, schedule, "searched", vdd)
+    held = tagged_read(record, schedule, "held", vdd)
+    code = reads.code_at(record, times["sae"], vdd)
+    if reads.code_at(record, held["sae"], vdd) != code:
+        raise waves.WaveError("the code moved between the two reads at the searched code")
+    reads.require_word(record, times, vdd, stimulus.WORD, "the searched read")
+    reads.require_word(record, held, vdd, stimulus.WORD, "the second read at the searched code")
 
     errors = sweep(record, schedule, vdd)
     best = best_code(errors)
-    return {"settle_cycles": settle_cycles, "searched_code": code, "best_code": best,
-            "code_distance": abs(code - best), "searched_error_mv": reads.reference_error_mv(record, times),
-            "halves_apart_mv": reads.halves_apart_mv(record, times),
-            "best_error_mv": errors[best], "step_mv": (errors[15] - errors[0]) / 15,
-            "span_low_mv": errors[0] - errors[8], "span_high_mv": errors[15] - errors[8]}
+    searched_error = reads.reference_error_mv(record, times)
+    found = {"settle_cycles": settle_cycles(record, schedule, times["start"], vdd), "searched_code": code,
+             "best_code": best, "code_distance": abs(code - best), "searched_error_mv": searched_error,
+             "held_error_mv": reads.reference_error_mv(record, held),
+             "halves_apart_mv": reads.halves_apart_mv(record, times),
+             "best_error_mv": errors[best], "step_mv": (errors[15] - errors[0]) / 15, "dnl_lsb": dnl_lsb(errors),
+             "span_low_mv": errors[0] - errors[8], "span_high_mv": errors[15] - errors[8]}
+    found |= {f"sweep{index}_mv": errors[index] for index in range(16)}
 
+    # reads at one held code, apart in time, agree when the integration is converged
+    for repeated in stimulus.REPEATED_CODES:
+        again = forced_error(record, schedule, f"again{repeated}", repeated, vdd)
+        found[f"repeat{repeated}_mv"] = again - errors[repeated]
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    path = deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    with open(folder / "trim.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "trim.log").read_text(errors="replace")
-    if done.returncode or FAILURE.search(text):
-        raise waves.WaveError(f"ngspice failed (exit {done.returncode}), see {folder / 'trim.log'}")
-    post.report(figures(waves.load(folder / "trim.dat"), stimulus.trim(), vdd))
+    # d at each code that a row-0 calibration read visits: e_norm(c) - e_cal(c)
+    calibration = reads.calibration_record(record, schedule, vdd)
+    found |= reads.calibration_figures(calibration)
+    for number, read in enumerate(calibration, start=1):
+        if read["row"] == 0:
+            found[f"cal{number}_d_mv"] = errors[read["code"]] - read["error_mv"]
+    if folder is not None:
+        reads.write_calibration_csv(os.path.join(folder, "calibration_reads.csv"), calibration)
+    return found
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (waves.WaveError, KeyError, ValueError) as error:
-        sys.exit(f"trim: {error}")
+    post.main("trim", lambda record, vdd: figures(record, stimulus.trim(), vdd, os.environ["SIGNOFF_DIR"]))

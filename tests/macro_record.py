@@ -1,6 +1,9 @@
 """Synthetic macro records with known read levels, for the measurement tests."""
 
 import numpy as np
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
 
 VDD = 1.8
 STEP = 0.02e-9
@@ -11,11 +14,14 @@ def ramp(time, at, low, high, rising=True, slope=0.05e-9):
     return low + (high - low) * (fraction if rising else 1 - fraction)
 
 
-def build(schedule, levels, codes=None, kicks=(0.06, 0.06)):
+def build(schedule, levels, codes=None, kicks=(0.06, 0.06), search=None, ready_cycle=0):
     """levels(cycle) gives (ref_a before share, ref_b before share, ref after share, {bit: rbl}, dout word) for each read.
 
     Each amplifier's inputs follow their lines until the isolation opens, then jump by kicks (RBL side, REF side).
+    search maps cycles of the start-up wait to the row that a calibration read takes in them, and READY
+    rises just after the edge of ready_cycle.
     """
+    search = search or {}
     time = np.arange(0, schedule.end + 1e-9, STEP)
     record = {"time": time}
     names = [f"xdut.rwl{row}" for row in range(16)] + ["xdut.share_n", "xdut.iso", "xdut.sae", "ready"]
@@ -29,20 +35,21 @@ def build(schedule, levels, codes=None, kicks=(0.06, 0.06)):
     record["xdut.ref_b"] = np.full(time.size, VDD)
     for pin in range(4):
         record[f"tc{pin}"] = np.zeros(time.size)
-    record["ready"] = ramp(time, schedule.rises[0], 0, VDD)
+    record["ready"] = ramp(time, schedule.rises[ready_cycle] + 0.3e-9, 0, VDD)
     for index, cycle in enumerate(schedule.cycles):
         rise = schedule.rises[index]
         if codes is not None:
             code = codes(index)
             for pin in range(4):
                 record[f"tc{pin}"][time >= rise + 0.3e-9] = VDD * (code >> pin & 1)
-        if cycle.op != "read":
+        if cycle.op != "read" and index not in search:
             continue
+        address = search.get(index, cycle.addr)
         fall = rise + 10e-9
         on, off, share, iso, sae = fall + 0.5e-9, fall + 1.5e-9, fall + 1.7e-9, fall + 1.9e-9, fall + 2.1e-9
         ref_a, ref_b, shared, bitlines, word = levels(index)
         inside = (time >= on) & (time < rise + 19e-9)
-        record[f"xdut.rwl{cycle.addr}"] += np.where(inside, ramp(time, on, 0, VDD) - ramp(time, off, 0, VDD), 0)
+        record[f"xdut.rwl{address}"] += np.where(inside, ramp(time, on, 0, VDD) - ramp(time, off, 0, VDD), 0)
         record["xdut.share_n"] -= np.where(inside, ramp(time, share, 0, VDD), 0)
         record["xdut.iso"] += np.where(inside, ramp(time, iso, 0, VDD), 0)
         record["xdut.sae"] += np.where(inside, ramp(time, sae, 0, VDD), 0)
@@ -72,3 +79,8 @@ def add_latch(record, bit=15, delay=0.3e-9):
     record[f"xdut.s{bit}"] = q
     record[f"xdut.sb{bit}"] = VDD - q
     return record
+
+
+# the search of the control logic: a read of row 0 and one of row 1 for each bit, READY at the 15th edge
+SEARCH = {4: 0, 5: 1, 7: 0, 8: 1, 10: 0, 11: 1, 13: 0, 14: 1}
+READY_CYCLE = 16

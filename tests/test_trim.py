@@ -1,30 +1,41 @@
 import pytest
 
-from clire_meas import stimulus, trim, waves
+from clire_meas import reads, stimulus, trim, waves
 
 import macro_record
-from macro_record import VDD
+from macro_record import READY_CYCLE, SEARCH, VDD
 
-LAST_SEARCH_CYCLE = 17
+# the code that each calibration read of the synthetic search shows, 8, 4 or 12, and so on
+CAL_CODES = {4: 8, 5: 8, 6: 8, 7: 4, 8: 4, 9: 4, 10: 6, 11: 6, 12: 6, 13: 5, 14: 5, 15: 5}
 
 
-def make(schedule, best=5, step=7.5, searched=6):
-    forced = {index: schedule.cycles[index].code for index, cycle in enumerate(schedule.cycles) if cycle.tag.startswith("code")}
+def make(schedule, best=5, step=7.5, searched=6, cal_offset=-4.0, steps=None, votes=5):
+    forced = {index: cycle.code for index, cycle in enumerate(schedule.cycles) if cycle.force}
 
     def codes(index):
         if index in forced:
             return forced[index]
         if index < 2:
             return 8
-        return index % 16 if index < LAST_SEARCH_CYCLE else searched
+        return CAL_CODES.get(index, 8) if index < READY_CYCLE else searched
+
+    def error_at(code):
+        if steps is not None:
+            return sum(steps[:code]) - sum(steps[:best])
+        return step * (code - best)
 
     def levels(index):
-        code = forced.get(index, searched)
-        error = step * (code - best) * 1e-3
+        code = codes(index)
+        error = error_at(code) * 1e-3
+        if index in SEARCH:
+            word = (1 << votes) - 1
+            level = 1.78 if SEARCH[index] == 0 else 1.2
+            bitlines = {bit: level for bit in range(16)}
+            return (level, level, level + error + cal_offset * 1e-3, bitlines, word)
         word = stimulus.WORD
         bitlines = {bit: 1.2 if word >> bit & 1 else 1.78 for bit in range(16)}
         return (1.78, 1.2, 1.49 + error, bitlines, word)
-    return macro_record.build(schedule, levels, codes)
+    return macro_record.build(schedule, levels, codes, search=SEARCH, ready_cycle=READY_CYCLE)
 
 
 def test_known_search_and_sweep():
@@ -34,10 +45,46 @@ def test_known_search_and_sweep():
     assert found["best_code"] == 5
     assert found["code_distance"] == 1
     assert found["step_mv"] == pytest.approx(7.5, abs=0.05)
+    assert found["dnl_lsb"] == pytest.approx(0, abs=0.02)
     assert found["span_low_mv"] == pytest.approx(-60, abs=0.5)
     assert found["span_high_mv"] == pytest.approx(52.5, abs=0.5)
-    # the code last moves just after the edge of cycle 17, the 16th edge after the release
-    assert found["settle_cycles"] == LAST_SEARCH_CYCLE - 1
+    assert found["held_error_mv"] == pytest.approx(found["searched_error_mv"], abs=0.1)
+    assert found["repeat7_mv"] == pytest.approx(0, abs=0.1)
+    # the code last moves at the edge of the last calibration read's bit, 15 edges after the release
+    assert found["settle_cycles"] == stimulus.SEARCH_EDGES
+
+
+def test_calibration_reads_are_recorded_in_order():
+    schedule = stimulus.trim()
+    found = trim.figures(make(schedule, cal_offset=-4.0, votes=5), schedule, VDD)
+    assert [found[f"cal{number}_row"] for number in range(1, 9)] == [0, 1] * 4
+    assert [found[f"cal{number}_code"] for number in range(1, 9)] == [8, 8, 4, 4, 6, 6, 5, 5]
+    assert found["cal1_votes"] == 5
+    # e_cal at code 8 is the sweep's error there plus the offset of the calibration read
+    assert found["cal1_error_mv"] == pytest.approx(7.5 * 3 - 4.0, abs=0.3)
+    assert found["cal1_d_mv"] == pytest.approx(4.0, abs=0.3)
+    assert "cal2_d_mv" not in found
+    assert found["cal1_input_sigma_mv"] == pytest.approx(0, abs=0.1)
+
+
+def test_dnl_takes_the_worst_step_in_either_order():
+    schedule = stimulus.trim()
+    for wide in (5, 10):
+        steps = [7.5] * 15
+        steps[wide] = 11.0
+        found = trim.figures(make(schedule, steps=steps), schedule, VDD)
+        mean = (sum(steps)) / 15
+        assert found["dnl_lsb"] == pytest.approx(11.0 / mean - 1, abs=0.02)
+    steps = [7.5] * 15
+    steps[2] = 15.0
+    assert trim.figures(make(schedule, steps=steps), schedule, VDD)["dnl_lsb"] < 0.2
+
+
+def test_dnl_known_values():
+    errors = {code: 8.0 * code for code in range(16)}
+    assert trim.dnl_lsb(errors) == pytest.approx(0)
+    errors = {code: 8.0 * code + (4.0 if code >= 7 else 0) for code in range(16)}
+    assert trim.dnl_lsb(errors) == pytest.approx((12.0 / (124.0 / 15)) - 1)
 
 
 def test_best_code_on_either_side():
@@ -67,27 +114,47 @@ def test_forced_code_not_shown_fails():
         trim.figures(record, schedule, VDD)
 
 
-def test_root_files_are_linked_under_lowercase_names(tmp_path, monkeypatch):
-    root = tmp_path / "Project"
-    (root / "build").mkdir(parents=True)
-    (root / "build" / "Image.vvp").write_text("x")
-    monkeypatch.setattr(trim, "ROOT", root)
-    folder = tmp_path / "run"
-    folder.mkdir()
-    text = trim.resolve('sim_args=["$ROOT/build/Image.vvp"]', folder)
-    assert text == 'sim_args=["image.vvp"]'
-    assert (folder / "image.vvp").resolve() == root / "build" / "Image.vvp"
-
-
-def test_missing_root_file_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(trim, "ROOT", tmp_path)
+def test_ready_low_at_the_first_access_fails():
+    schedule = stimulus.trim()
+    record = make(schedule)
+    record["ready"][:] = 0
     with pytest.raises(waves.WaveError):
-        trim.resolve('sim_args=["$ROOT/build/none.vvp"]', tmp_path)
+        trim.figures(record, schedule, VDD)
 
 
-def test_deck_carries_the_supply_and_pin_loads_but_not_the_array(tmp_path):
-    # make builds the logic image that the deck links
-    path = trim.deck(tmp_path, "header.spice", "cells.spice")
-    text = path.read_text().lower()
-    assert "vsupply vdd 0 {vdd}" in text and "cout15 dout15 0 10f" in text
-    assert "clire_array.spice" not in text and ".include loads.inc" not in text
+def test_wrong_searched_word_fails():
+    schedule = stimulus.trim()
+    record = make(schedule)
+    cycle = schedule.index("searched")[0]
+    time = record["time"]
+    inside = (time > schedule.rises[cycle] + 13e-9) & (time < schedule.rises[cycle + 1])
+    record["dout0"][inside] = VDD - record["dout0"][inside]
+    with pytest.raises(waves.WaveError):
+        trim.figures(record, schedule, VDD)
+
+
+def test_search_without_calibration_reads_fails():
+    schedule = stimulus.trim()
+    record = make(schedule)
+    record["xdut.rwl0"][:] = 0
+    record["xdut.rwl1"][:] = 0
+    with pytest.raises(waves.WaveError):
+        reads.calibration_reads(record, schedule, VDD)
+
+
+def test_calibration_csv(tmp_path):
+    schedule = stimulus.trim()
+    found = reads.calibration_record(make(schedule, votes=3), schedule, VDD)
+    reads.write_calibration_csv(tmp_path / "reads.csv", found)
+    lines = (tmp_path / "reads.csv").read_text().splitlines()
+    assert lines[0] == "read,cycle,row,code,bit,input_mv,vote"
+    assert len(lines) == 1 + 8 * 16
+    assert lines[1].startswith("1,4,0,8,0,") and lines[1].endswith(",1")
+    assert lines[4].endswith(",0")
+
+
+def test_deck_saves_what_the_post_reads():
+    text = (macro_record.ROOT / "benches" / "trim.sp").read_text().lower()
+    for name in ["ready", "tc3", "xdut.rwl0", "xdut.rwl1", "xdut.rwl5", "xdut.xsense15.gn", "dout15"]:
+        assert f"v({name})" in text
+    assert ".include slice.inc" in text and "trim.spice" in text
