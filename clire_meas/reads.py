@@ -165,9 +165,11 @@ def calibration_record(record, schedule, vdd):
         mean = sum(inputs) / len(inputs)
         sigma = (sum((value - mean) ** 2 for value in inputs) / (len(inputs) - 1)) ** 0.5
         latched = word(record, times, vdd)
+        middle = midpoint(record, times)
+        lines = [(level(record, f"xdut.rbl{bit}", times["share"]) - middle) * 1e3 for bit in range(16)]
         found.append({"cycle": cycle, "row": row, "code": code_at(record, times["sae"], vdd),
-                      "votes": bin(latched).count("1"), "word": latched, "inputs_mv": inputs,
-                      "input_mean_mv": mean, "input_sigma_mv": sigma,
+                      "votes": bin(latched).count("1"), "word": latched, "inputs_mv": inputs, "lines_mv": lines,
+                      "input_mean_mv": mean, "input_sigma_mv": sigma, "line_mean_mv": sum(lines) / len(lines),
                       "error_mv": reference_error_mv(record, times)})
     return found
 
@@ -178,15 +180,19 @@ def calibration_figures(reads_found):
     for number, read in enumerate(reads_found, start=1):
         for name in ("row", "code", "votes"):
             figures[f"cal{number}_{name}"] = read[name]
-        for name in ("error_mv", "input_mean_mv", "input_sigma_mv"):
+        for name in ("error_mv", "input_mean_mv", "input_sigma_mv", "line_mean_mv"):
             figures[f"cal{number}_{name}"] = read[name]
     return figures
 
 
 def write_calibration_csv(path, reads_found):
-    """One line per amplifier and calibration read: read number, cycle, row, code, bit, input and vote."""
-    lines = ["read,cycle,row,code,bit,input_mv,vote"]
+    """One line per amplifier and calibration read: read number, cycle, row, code, bit, input, line and vote.
+
+    The line is the amplifier's bitline at the share minus the halves' midpoint there.
+    """
+    lines = ["read,cycle,row,code,bit,input_mv,line_mv,vote"]
     for number, read in enumerate(reads_found, start=1):
-        for bit, value in enumerate(read["inputs_mv"]):
-            lines.append(f"{number},{read['cycle']},{read['row']},{read['code']},{bit},{value:.4f},{read['word'] >> bit & 1}")
+        for bit, (value, line) in enumerate(zip(read["inputs_mv"], read["lines_mv"])):
+            lines.append(f"{number},{read['cycle']},{read['row']},{read['code']},{bit},{value:.4f},{line:.4f},"
+                         f"{read['word'] >> bit & 1}")
     Path(path).write_text("\n".join(lines) + "\n")

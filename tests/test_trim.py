@@ -9,7 +9,7 @@ from macro_record import READY_CYCLE, SEARCH, VDD
 CAL_CODES = {4: 8, 5: 8, 6: 8, 7: 4, 8: 4, 9: 4, 10: 6, 11: 6, 12: 6, 13: 5, 14: 5, 15: 5}
 
 
-def make(schedule, best=5, step=7.5, searched=6, cal_offset=-4.0, steps=None, votes=5):
+def make(schedule, best=5, step=7.5, searched=6, cal_offset=-4.0, steps=None, votes=5, row1_lines=0.0):
     forced = {index: cycle.code for index, cycle in enumerate(schedule.cycles) if cycle.force}
 
     def codes(index):
@@ -30,7 +30,8 @@ def make(schedule, best=5, step=7.5, searched=6, cal_offset=-4.0, steps=None, vo
         if index in SEARCH:
             word = (1 << votes) - 1
             level = 1.78 if SEARCH[index] == 0 else 1.2
-            bitlines = {bit: level for bit in range(16)}
+            line = level + (row1_lines * 1e-3 if SEARCH[index] == 1 else 0)
+            bitlines = {bit: line for bit in range(16)}
             return (level, level, level + error + cal_offset * 1e-3, bitlines, word)
         word = stimulus.WORD
         bitlines = {bit: 1.2 if word >> bit & 1 else 1.78 for bit in range(16)}
@@ -65,6 +66,7 @@ def test_calibration_reads_are_recorded_in_order():
     assert found["cal1_d_mv"] == pytest.approx(4.0, abs=0.3)
     assert "cal2_d_mv" not in found
     assert found["cal1_input_sigma_mv"] == pytest.approx(0, abs=0.1)
+    assert found["cal1_line_mean_mv"] == pytest.approx(0, abs=0.1)
 
 
 def test_dnl_takes_the_worst_step_in_either_order():
@@ -147,7 +149,7 @@ def test_calibration_csv(tmp_path):
     found = reads.calibration_record(make(schedule, votes=3), schedule, VDD)
     reads.write_calibration_csv(tmp_path / "reads.csv", found)
     lines = (tmp_path / "reads.csv").read_text().splitlines()
-    assert lines[0] == "read,cycle,row,code,bit,input_mv,vote"
+    assert lines[0] == "read,cycle,row,code,bit,input_mv,line_mv,vote"
     assert len(lines) == 1 + 8 * 16
     assert lines[1].startswith("1,4,0,8,0,") and lines[1].endswith(",1")
     assert lines[4].endswith(",0")
@@ -158,3 +160,11 @@ def test_deck_saves_what_the_post_reads():
     for name in ["ready", "tc3", "xdut.rwl0", "xdut.rwl1", "xdut.rwl5", "xdut.xsense15.gn", "dout15"]:
         assert f"v({name})" in text
     assert ".include slice.inc" in text and "trim.spice" in text
+
+
+def test_row_one_lines_against_the_halves_signed():
+    schedule = stimulus.trim()
+    for shift in (-8.0, 12.0):
+        found = trim.figures(make(schedule, row1_lines=shift), schedule, VDD)
+        assert found["cal2_line_mean_mv"] == pytest.approx(shift, abs=0.2)
+        assert found["cal1_line_mean_mv"] == pytest.approx(0, abs=0.2)
