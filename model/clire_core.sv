@@ -32,14 +32,21 @@ module clire_core (
   real t_develop, trim_step, latch_delay, ref_error;
   real offset_sigma, offset_seed;
 
-  localparam int Names = 22;
+  // search terms, which a file may leave out
+  real cal_drop, cal_drop_slope, offset_shift, one_line_shift, one_line_sigma;
+  real first_cal_error, first_read_error, swap_shift, swap_sigma;
+
+  localparam int Required = 22;
+  localparam int Names = 31;
   string names [Names] = '{
     "vdd", "c_node", "c_bitline", "v_written1", "v_written0",
     "i_leak1_wbl0", "i_leak1_wbl1", "i_leak0_wbl0", "i_leak0_wbl1",
     "v_leak1_wbl0", "v_leak1_wbl1", "v_leak0_wbl0", "v_leak0_wbl1",
     "i_read_a", "i_read_b", "i_read_vt",
     "t_develop", "trim_step", "latch_delay", "ref_error",
-    "offset_sigma", "offset_seed"
+    "offset_sigma", "offset_seed",
+    "cal_drop", "cal_drop_slope", "offset_shift", "one_line_shift", "one_line_sigma",
+    "first_cal_error", "first_read_error", "swap_shift", "swap_sigma"
   };
   real values [Names];
   bit given [Names];
@@ -81,7 +88,7 @@ module clire_core (
     end
     $fclose(fd);
 
-    foreach (names[k])
+    for (int k = 0; k < Required; k++)
       if (!given[k])
         $fatal(1, "clire_core: %s lacks the parameter %s", path, names[k]);
 
@@ -107,6 +114,17 @@ module clire_core (
     ref_error = values[19];
     offset_sigma = values[20];
     offset_seed = values[21];
+
+    // a file without the search terms gives the half step alone and ideal lines
+    cal_drop = given[22] ? values[22] : trim_step / 2;
+    cal_drop_slope = values[23];
+    offset_shift = values[24];
+    one_line_shift = values[25];
+    one_line_sigma = values[26];
+    first_cal_error = values[27];
+    first_read_error = values[28];
+    swap_shift = values[29];
+    swap_sigma = values[30];
 
     if (vdd <= 0 || c_node <= 0 || c_bitline <= 0 || t_develop <= 0 || latch_delay <= 0)
       $fatal(1, "clire_core: vdd, c_node, c_bitline, t_develop and latch_delay must be positive");
@@ -173,6 +191,14 @@ module clire_core (
   localparam bit Replica1WblHigh = 1'b0;
 
   real offset [Columns];
+  real one_line_error [Columns];
+  real swap_error [Columns];
+
+  // A testbench sets swap_inputs for a read in which every amplifier's inputs
+  // are exchanged. Its outputs keep their sense (1 means the line is below REF),
+  // and its offset enters with the other sign plus swap_error.
+  bit swap_inputs = 1'b0;
+  bit written = 1'b0;
 
   function automatic real now_s();
     return $realtime * 1e-9;
@@ -183,6 +209,14 @@ module clire_core (
     seconds = now_s() - row_time[r];
     if (seconds <= 0)
       return;
+
+    // Without leakage every node keeps its level. The search's Monte Carlo
+    // runs so, because the integration would take most of its time.
+    if (i_leak1_wbl0 == 0 && i_leak1_wbl1 == 0 && i_leak0_wbl0 == 0 && i_leak0_wbl1 == 0) begin
+      row_time[r] = now_s();
+      return;
+    end
+
     for (int c = 0; c < Columns; c++)
       data_node[r][c] = hold(data_node[r][c], wbl_high[c], seconds);
     replica0_node[r] = hold(replica0_node[r], Replica0WblHigh, seconds);
@@ -203,6 +237,10 @@ module clire_core (
     seed = int'(offset_seed);
     foreach (offset[i])
       offset[i] = offset_sigma * $dist_normal(seed, 0, 1000000) * 1e-6;
+    foreach (one_line_error[i])
+      one_line_error[i] = one_line_shift + one_line_sigma * $dist_normal(seed, 0, 1000000) * 1e-6;
+    foreach (swap_error[i])
+      swap_error[i] = swap_shift + swap_sigma * $dist_normal(seed, 0, 1000000) * 1e-6;
 
     for (int r = 0; r < Rows; r++) begin
       for (int c = 0; c < Columns; c++) begin
@@ -242,11 +280,12 @@ module clire_core (
     end
     replica0_node[r] = rep0 ? v_written1 : v_written0;
     replica1_node[r] = rep1 ? v_written1 : v_written0;
+    written = 1'b1;
   endtask
 
   task automatic read_row(int r);
     logic [15:0] latched;
-    real shift, margin;
+    real shift, margin, code, fresh, input_offset;
 
     settle_row(r);
 
@@ -254,16 +293,21 @@ module clire_core (
     replica0_line = developed(replica0_node[r]);
     replica1_line = developed(replica1_node[r]);
 
-    shift = (real'(trim) - 8.0) * trim_step - (cal ? trim_step / 2 : 0.0);
-    ref_level = (replica0_line + replica1_line) / 2 + shift + ref_error;
+    // the first read after a write carries its own error
+    code = real'(trim) - 8.0;
+    shift = code * trim_step - (cal ? cal_drop + cal_drop_slope * code : 0.0);
+    fresh = written ? (cal ? first_cal_error : first_read_error) : 0.0;
+    written = 1'b0;
+    ref_level = (replica0_line + replica1_line) / 2 + shift + ref_error + fresh;
     reference_error = ref_level - (replica0_line + replica1_line) / 2;
 
     margin_one = vdd;
     margin_zero = vdd;
     for (int c = 0; c < Columns; c++) begin
-      bitline[c] = developed(data_node[r][c]);
-      latched[c] = bitline[c] < ref_level + offset[c];
-      margin = data_stored[r][c] ? ref_level + offset[c] - bitline[c] : bitline[c] - ref_level - offset[c];
+      bitline[c] = developed(data_node[r][c]) + (data_stored[r][c] ? one_line_error[c] : 0.0);
+      input_offset = swap_inputs ? offset_shift - offset[c] - swap_error[c] : offset[c] - offset_shift;
+      latched[c] = bitline[c] < ref_level + input_offset;
+      margin = data_stored[r][c] ? ref_level + input_offset - bitline[c] : bitline[c] - ref_level - input_offset;
       if (data_stored[r][c] && margin < margin_one)
         margin_one = margin;
       if (!data_stored[r][c] && margin < margin_zero)
