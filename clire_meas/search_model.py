@@ -46,6 +46,7 @@ NON_NEGATIVE = ("offset_sigma_mv", "line_sigma_mv", "line_shared_sigma_mv", "jud
 COLUMNS = 16
 CODES = 16
 LIMIT_MV = 15.0
+SETTLE_LIMIT = 64
 GROUP = 30
 SEED = 20
 JOBS = 2
@@ -314,6 +315,8 @@ def summarize(corner, own, rows, detector_list, results, lengths):
                                f"{differing[:10]}")
     summaries = []
     for name, procedure, drop, slope, conditioning in detector_list:
+        if lengths[name] > SETTLE_LIMIT:
+            raise SearchModelError(f"{corner} {name} takes {lengths[name]} cycles, more than {SETTLE_LIMIT}")
         codes, judged, later = zip(*results[name])
         for index, code in enumerate(codes):
             expected = (code - 8) * step + rows[index]["untrimmed"]

@@ -141,6 +141,27 @@ def test_output_garbled_fails(edit):
         model.parse_output(edit(result_lines()), DETECTOR_LIST, 2)
 
 
+def test_summary_checks():
+    values, _ = model.read_terms(IDEAL)
+    rows = [{"untrimmed": 8.5, "judged": 0.5} for _ in range(30)]
+    results, lengths = model.parse_output(result_lines(30), DETECTOR_LIST, 30)
+    entries = model.summarize("tt", values["tt"], rows, DETECTOR_LIST, results, lengths)
+    assert entries[0]["distances"] == {0: 30}
+
+    # a copy that differs from the control logic, a search too long, a read the core got wrong
+    results["present_copy"][1] = (8, 1.0, 0.5)
+    with pytest.raises(model.SearchModelError):
+        model.summarize("tt", values["tt"], rows, DETECTOR_LIST, results, lengths)
+    results, lengths = model.parse_output(result_lines(30), DETECTOR_LIST, 30)
+    lengths["stored0"] = 65
+    with pytest.raises(model.SearchModelError):
+        model.summarize("tt", values["tt"], rows, DETECTOR_LIST, results, lengths)
+    lengths["stored0"] = 64
+    rows[1]["untrimmed"] = 8.6
+    with pytest.raises(model.SearchModelError):
+        model.summarize("tt", values["tt"], rows, DETECTOR_LIST, results, lengths)
+
+
 # record
 def summary(corner, detector, distances, codes, errors):
     return {"corner": corner, "detector": detector, "procedure": "rtl", "d_mv": 4.0, "d_slope_mv": 0.0,
