@@ -18,14 +18,16 @@ A read develops each read bitline from vdd by
 
    swing = i_read_a max(v - i_read_vt, 0) ^ i_read_b x t_develop / c_bitline
 
-A replica half carries three cells on three lines' capacitance, so it develops as a data line does. REF is the mean of the two replica lines, plus ``(trim - 8) x trim_step``, less half a step while ``cal`` is high, plus ``ref_error``. Amplifier i latches a 1 when its line is below REF plus ``offset[i]``, and ``sense`` takes the result ``latch_delay`` after the rising edge that launched the read. The offsets are drawn from a normal distribution of ``offset_sigma`` with the seed ``offset_seed``.
+A replica half carries three cells on three lines' capacitance, so it develops as a data line does. REF is the mean of the two replica lines, plus ``(trim - 8) x trim_step``, less ``cal_drop + cal_drop_slope x (trim - 8)`` while ``cal`` is high, plus ``ref_error``. The first read after a write adds ``first_cal_error`` to REF if it is a calibration read and ``first_read_error`` if it is a normal one. A data line that holds a 1 sits ``one_line_error[i]`` from its developed level. Amplifier i latches a 1 when its line is below REF plus ``offset[i] - offset_shift``, and ``sense`` takes the result ``latch_delay`` after the rising edge that launched the read. The offsets are drawn from a normal distribution of ``offset_sigma`` with the seed ``offset_seed``, and the line errors and swap errors after them from the same seed.
+
+A testbench can set ``swap_inputs`` for a read in which every amplifier's inputs are exchanged. The outputs keep their sense, and amplifier i then latches a 1 when its line is below REF plus ``offset_shift - offset[i] - swap_error[i]``. The control logic never sets it.
 
 After each read the core leaves the worst signed margin of the row's ones (``margin_one``), of its zeros (``margin_zero``), their minimum (``read_margin``) and REF minus the replica midpoint (``reference_error``) for testbenches to read.
 
 Parameters
 ----------
 
-The file named by ``+params=PATH`` holds one ``name value`` line for each parameter, in SI units, with ``#`` comments. The model stops with ``$fatal`` on a missing file, an unknown name, a line that is not a name and a number, or a missing parameter.
+The file named by ``+params=PATH`` holds one ``name value`` line for each parameter, in SI units, with ``#`` comments. The model stops with ``$fatal`` on a missing file, an unknown name, a line that is not a name and a number, or a missing parameter. The search terms at the end of the table may be left out. Without them ``cal_drop`` is half a step and the others are 0, which is the model of the block runs.
 
 .. list-table::
    :header-rows: 1
@@ -86,6 +88,26 @@ The file named by ``+params=PATH`` holds one ``name value`` line for each parame
      - V, 1
      - amplifier offsets, 0 and 1 from the bench
      - none
+   * - cal_drop, cal_drop_slope
+     - V, V
+     - REF drop of a calibration read at code 8 (d), and its change a code
+     - search terms
+   * - offset_shift
+     - V
+     - systematic offset shared by every amplifier, positive raising the REF it needs to latch a 1
+     - search terms
+   * - one_line_shift, one_line_sigma
+     - V, V
+     - stored-1 data line minus its developed level, nominal and spread
+     - search terms
+   * - first_cal_error, first_read_error
+     - V, V
+     - REF error of the first calibration or normal read after a write
+     - search terms
+   * - swap_shift, swap_sigma
+     - V, V
+     - residual threshold of a swapped-input read, nominal and spread
+     - search terms
 
 Block runs
 ----------
@@ -162,6 +184,61 @@ Planted fault
 -------------
 
 ``tests/faults/write_device_native.patch`` draws the write device as the kit's native 5 V nfet at 8 um. The model bench, run on a patched copy with ``signoff sim``, gave a model retention of 0.51 us at 1.62 V and 0.68 us at 1.98 V, and model_retention_time caught it. The transistors held 0.92 us at 1.98 V and missed the margin at their first read, after 0.71 us, at 1.62 V.
+
+Model of the start-up search
+----------------------------
+
+``make search-model`` runs the start-up search against the core over 1000 fixed-seed samples at each corner and writes ``doc/search_model.rst`` and ``doc/search/search_model.csv`` (``python3 -m clire_meas.search_model run``, about 90 CPU seconds, two Icarus runs at once). The testbench ``model/clire_search_tb.sv`` holds ``clire_model``, whose search is the unmodified control logic, and a second core that the candidate detectors drive directly. One Icarus run takes every sample of a corner. For every sample it loads the sample's terms into both cores, runs each detector, then writes row 5 and reads it twice at the searched code. The first of those reads is the judged read and the second is taken as e_norm at the searched code.
+
+The terms are in ``records/search_terms.toml``, one table a corner, each with its value, whether it is an estimate and its source. The untrimmed error, the judged-read term, the 16 offsets, the 16 stored-1 line errors (a nominal shift, a part shared by the row and a part of each line) and the 16 swap residuals are drawn per sample from one set of standard normal draws, which every corner and every detector shares. The cell parameters are round values near tt with no leakage, because rows 0 and 1 sit at one level with their replicas and a node moves well under 0.1 mV in a search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term (mV)
+     - Enters the core as
+   * - step_mv
+     - trim_step
+   * - d_mv, d_slope_mv
+     - cal_drop, cal_drop_slope (e_cal = e_norm - d)
+   * - offset_shift_mv, offset_sigma_mv
+     - offset_shift, offset[i]
+   * - line_shift_mv, line_shared_sigma_mv, line_sigma_mv
+     - one_line_error[i]
+   * - first_cal_mv
+     - first_cal_error
+   * - judged_mean_mv, judged_sigma_mv
+     - first_read_error
+   * - untrimmed_mean_mv, untrimmed_sigma_mv
+     - ref_error
+   * - swap_shift_mv, swap_sigma_mv
+     - swap_error[i]
+   * - half_step_mv
+     - recorded only, since d already holds the half step
+
+The best code is the one whose later normal read lies closest to the replica midpoint. The candidates other than the present detector are behavioural models of detectors, not product logic. A detector with a resized half step moves d by the capacitor's change, and one sized at tt moves it by tt's change scaled with the step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Procedure
+     - Reads for each bit
+     - The bit is cleared when
+   * - rtl (the control logic), present (its behavioural copy)
+     - row 0, row 1
+     - more than 16 of 32 outputs are 1
+   * - stored0
+     - row 0
+     - more than 8 of 16 outputs are 1
+   * - swap
+     - row 0, row 0 with swapped inputs
+     - more than 16 of 32 outputs are 1
+
+A conditioning read is a read of row 0 (and of row 1 for the present procedure) at code 8 before bit 3, whose votes are ignored. Every procedure writes rows 0 and 1 first and spends one cycle counting each bit's votes, as the control logic does, and prints its cycles to READY. The behavioural copy of the present detector must give the control logic's code in every sample, and the core's later read must equal e_norm at the searched code, or the run fails. The record gives, for each corner and detector, the searched minus the best code, the percentiles of the error after the trim, its count above 15 mV, and the worst of 30: the largest magnitude of each consecutive group of 30 samples, as their median, their worst and the share of groups above 15 mV.
+
+A CSV of transistor samples (columns sample, corner, searched_code, best_code, trimmed_signed_mv and untrimmed_signed_mv) is compared, code by code, with the model's present detector at the same corner. ``doc/search/transistor_samples.csv`` is taken when it exists. Until then ``doc/search/mismatch_inferred.csv`` stands in, which ``python3 -m clire_meas.search_model infer`` derives from the mismatch record by inferring each sample's codes from its trimmed and untrimmed errors.
+
+The model has no read-to-read noise, so further reads of row 0 repeat the same votes, and a majority over several row-0 reads equals one read. Row-0 and row-1 reads use the same offsets. The 16 to 16 tie of a swapped pair keeps the bit, and it spans the smallest of the amplifiers' thresholds on either side, so with identical amplifiers the pair decides at the magnitude of the shared offset.
 
 Records
 -------

@@ -226,8 +226,9 @@ python3 -m pip install -r requirements.txt && make check
 
 `make` netlists the xschem leaf cells into `build/xschem`, draws the array layout into `build/layout` with Magic, types the array netlist from `scripts/gen_array.py` into `spice/clire_array.spice` (generated, committed beside its script), the three-row slice of the reference and cell benches from the same script and the slice of the retention bench with writes from `scripts/gen_writes_slice.py` into `build/spice`, compiles the control logic for d_cosim into `build/logic`, and writes the bench stimuli into `build/stim`. `make check` runs pytest on the measurement scripts, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs what these use and runs `make check`.
 
-Three records are too long for CI and are make targets. `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges (`crossings/`), and its results are in `doc/crossings.rst`. `make mismatch` runs the reference and offset benches over 200 fixed-seed samples at tt and writes their figures to `doc/mismatch/` with `scripts/mismatch.py` and their histograms to `doc/plots/mismatch.png` with `scripts/plots.py`. It was run once, on the design of the clean-clone CI run (commit a22a02b, whose reference and offset benches are unchanged since), with seven runs at once for 78 minutes. The reference error after the trim came out at 0.07 to 26.5 mV with 23 of 200 samples above 15 mV, and at the reset code at 4.1 to 10.8 mV. The latch offset sigma was 11.1 mV.
+Four records are too long for CI and are make targets. `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges (`crossings/`), and its results are in `doc/crossings.rst`. `make mismatch` runs the reference and offset benches over 200 fixed-seed samples at tt and writes their figures to `doc/mismatch/` with `scripts/mismatch.py` and their histograms to `doc/plots/mismatch.png` with `scripts/plots.py`. It was run once, on the design of the clean-clone CI run (commit a22a02b, whose reference and offset benches are unchanged since), with seven runs at once for 78 minutes. The reference error after the trim came out at 0.07 to 26.5 mV with 23 of 200 samples above 15 mV, and at the reset code at 4.1 to 10.8 mV. The latch offset sigma was 11.1 mV.
 `make model-records` runs the behavioural model alone, with its parameters from block runs at each point, over temperature at both supplies and over the trim span (`records/model.toml`), and writes `doc/model_records.rst`.
+`make search-model` runs the start-up search of `rtl/clire_ctrl.sv` and candidate detectors against the behavioural model in Icarus over 1000 fixed-seed samples at each corner, with the terms of `records/search_terms.toml`, and writes `doc/search_model.rst` and `doc/search/`, as the behavioural model's manual describes in its section "Model of the start-up search".
 
 ## Layout of the repository
 
