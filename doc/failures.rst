@@ -170,6 +170,9 @@ Amplifier offset at the top of the range
 Trim sweep reads scatter at xtrtol 3 (open)
    In the trim bench at tt (``make plots-trim``) the read of row 5 at the searched code 8 gave a reference error of +17.5 mV and the sweep's forced read at code 8 +3.8 mV, and the sweep's steps were uneven (codes 9 and 10 both +19 mV). A copy of the bench that read every forced code twice in a row (outside CI) gave pairs such as -16.5 and -25.7 mV at code 4, -0.4 and -7.1 mV at code 6 and 8.7 and 4.3 mV at code 8, so reads at one held code scatter by up to 9 mV. That is the size of the integration error that xtrtol 3 left on the reference bench, where the trim bench still runs, so the sweep's best code and the searched error carry that uncertainty. In the reference bench at tt with no mismatch (XSPICE default tolerance), the read after the write of row 5 and the read after it gave 7.9 and 8.7 mV. The one-code bias of the reference row is not explained by these runs.
 
+Benches could judge a row that was never written (RR5)
+   Every macro bench waited a fixed 16 cycles after the reset release before its first access, and only the pattern bench looked at READY. A search one cycle longer would have left READY low at the write of row 5, the macro would have ignored it, and the reference and trim benches would have judged a row holding whatever the search left, with nothing failing. The wait now follows the control logic's last search step (``LastStep``, read from ``rtl/clire_ctrl.sv``, plus one idle cycle), every macro bench fails when READY is low at the edge that takes its first access, and the reference and trim benches fail when a judged read (the searched read, the later read at the searched code, the reset-code read and every forced read of the sweep) does not return the written word.
+
 Model and logic
 ---------------
 
