@@ -2,11 +2,15 @@ CLIRE trim: the start-up search, two reads at the searched code, one read at eve
 .include slice.inc
 .include ../build/stim/trim.spice
 
+* Reads at one held code scatter by 1 to 5 mV at the default relative tolerance of 1e-3, about the
+* error it allows on a node near vdd. At 1e-4 without device bypass the sweep, the calibration reads
+* and d agree within 0.2 mV between trapezoidal and Gear integration (design failures).
+.option bypass=0 reltol=1e-4
 .tran 100p {stimulus_end} 0 1n
 
 .control
 set num_threads=1
-* the reads sit on the isolation kick, so the XSPICE default tolerance is kept (see the reference bench)
+* the reads sit on the isolation kick, so the XSPICE default tolerance is kept
 set xtrtol=1
 save v(ready) v(tc0) v(tc1) v(tc2) v(tc3) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl5) v(xdut.share_n)
 + v(xdut.iso) v(xdut.sae) v(xdut.ref_a) v(xdut.ref_b) v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2)
