@@ -167,8 +167,25 @@ Model hold run cut short by its stop time
 Amplifier offset at the top of the range
    At the vdd level the offset bench gives 10.0 mV at ff_hot and 7.0 mV at fs_hot against the 3 mV row. As the isolation switches open, eight of them dump charge onto each floating REF half, which rises three to four times as far as a bitline, and each REF input follows part of that rise until its switch is off. A pull-up of 1.68 um in place of 0.84 um in the local isolation buffer turns the switches off sooner and gave 9.0 mV at ff_hot, 6.0 mV at fs_hot and 2.7 mV at tt (3.9 mV at ff_hot on the fresh level), so it was not taken. The rows stay in the pending list.
 
-Trim sweep reads scatter at xtrtol 3 (open)
+Trim sweep reads scatter at xtrtol 3
    In the trim bench at tt (``make plots-trim``) the read of row 5 at the searched code 8 gave a reference error of +17.5 mV and the sweep's forced read at code 8 +3.8 mV, and the sweep's steps were uneven (codes 9 and 10 both +19 mV). A copy of the bench that read every forced code twice in a row (outside CI) gave pairs such as -16.5 and -25.7 mV at code 4, -0.4 and -7.1 mV at code 6 and 8.7 and 4.3 mV at code 8, so reads at one held code scatter by up to 9 mV. That is the size of the integration error that xtrtol 3 left on the reference bench, where the trim bench still runs, so the sweep's best code and the searched error carry that uncertainty. In the reference bench at tt with no mismatch (XSPICE default tolerance), the read after the write of row 5 and the read after it gave 7.9 and 8.7 mV. The one-code bias of the reference row is not explained by these runs.
+
+Trim sweep scattered at the default relative tolerance (SR6, RR2)
+   The trim bench ran the whole macro at xtrtol 3, and its sweep of the 16 codes carried several mV of integration error, so the best code that trim_code compares with moved with the tolerance. It now runs on the reference bench's slice (rows 0, 1 and 5 as cells with the extracted wiring) at the XSPICE default of xtrtol 1, and reads codes 7 and 8 a second time after the sweep, so that two reads at one held code can be compared. On the slice with device bypass at the default relative tolerance of 1e-3 the reads still scattered: codes 7 and 8 read again differed by +0.9 and -1.4 mV at tt and by -3.4 and +4.6 mV at ff_hot, and the sweep's DNL between codes 4 and 12 was 0.26, 0.50, 1.08, 0.59 and 0.17 LSB at tt, ss_cold, ff_hot, sf_cold and fs_hot. At ff_hot the sixteen identical amplifiers of the first calibration read split 8 to 8, and the search then took another path. The cause is the relative tolerance. At 1e-3 a node near vdd may err by about 2 mV in each step, the size of the figures that the search turns on. The same deck at tt and ff_hot with no mismatch gave (``make convergence``, slice, ``signoff sim`` of each variant):
+
+   ==============================================  =========  ==============  ==========  ==============  ==========
+   setting                                         DNL tt     repeats tt      DNL ff_hot  repeats ff_hot  CPU at tt
+   ==============================================  =========  ==============  ==========  ==============  ==========
+   bypass, reltol 1e-3, 1 ns ceiling (former)      0.26       +0.86 -1.39     1.08        -3.40 +4.55     265 s
+   no bypass, reltol 1e-3                          0.29       -0.30 -1.68     0.74        +0.74 -0.16     307 s
+   no bypass, reltol 1e-3, 10 ps ceiling, Gear     0.18       +0.33 +0.77     0.08        -0.28 +2.50     1251 s
+   no bypass, reltol 1e-3, 10 ps, trapezoidal      stopped    stopped         0.16        -2.89 -2.29     1317 s
+   bypass, reltol 1e-4                             0.04       +0.04 -0.12     0.03        +0.03 -0.06     524 s
+   no bypass, reltol 1e-4 (the bench)              0.03       -0.20 +0.02     0.02        -0.05 -0.04     651 s
+   no bypass, reltol 1e-4, Gear                    0.02       -0.21 -0.13     0.01        -0.09 -0.06     882 s
+   ==============================================  =========  ==============  ==========  ==============  ==========
+
+   The repeats are codes 7 and 8 read again minus their first reads, in mV. The trapezoidal run with a 10 ps ceiling stopped at tt with timestep too small on the supply branch at the first write, with the damping factor xmu at 0.49 as at its default. At a relative tolerance of 1e-4 without bypass, trapezoidal and Gear integration agree within 0.17 mV at every code of the sweep, on every calibration read's error and mean input, and on d at each code that the search visits, at both corners, so these figures are converged to within the 0.5 mV that the plan allows. Bypass at 1e-4 kept the sweep within 0.3 mV but moved the first calibration read's mean input by 1.0 mV at tt, so the bench runs without it. The settings at 1e-3 that looked converged by their step ceiling were not: Gear with a 10 ps ceiling still read code 8 again 2.5 mV apart at ff_hot. The converged sweep moves the best code at ff_hot from 7 to 6 (codes 6 and 7 at -2.5 and +4.5 mV), while the search keeps 8, so trim_code is missed there (see the per-read records below).
 
 Benches could judge a row that was never written (RR5)
    Every macro bench waited a fixed 16 cycles after the reset release before its first access, and only the pattern bench looked at READY. A search one cycle longer would have left READY low at the write of row 5, the macro would have ignored it, and the reference and trim benches would have judged a row holding whatever the search left, with nothing failing. The wait now follows the control logic's last search step (``LastStep``, read from ``rtl/clire_ctrl.sv``, plus one idle cycle), every macro bench fails when READY is low at the edge that takes its first access, and the reference and trim benches fail when a judged read (the searched read, the later read at the searched code, the reset-code read and every forced read of the sweep) does not return the written word.

@@ -25,9 +25,18 @@ $(BUILD)/convergence/trim_%.sp: benches/trim.sp mk/convergence.mk
 	    -e '/^\.option /d' -e 's|^\.tran .*|$(CONVERGENCE_$*)|' $< > $@
 	@grep -q "benches/slice.inc" $@ && test "$$(grep -c '^\.option ' $@)" = 1
 
+# the reference bench once at tt at the trim bench's tolerance, against its own setting in CI
+$(BUILD)/convergence/reference_tight.sp: benches/reference.sp mk/convergence.mk
+	@mkdir -p $(@D)
+	sed -e 's|^\.include slice.inc|.include ../../benches/slice.inc|' -e 's|^\.include \.\./build/|.include ../|' \
+	    -e 's|^\.tran .*|.option bypass=0 reltol=1e-4\n.tran 100p {stimulus_end} 0 1n|' $< > $@
+	@grep -q "benches/slice.inc" $@ && grep -q "^\.option bypass=0 reltol=1e-4" $@
+
 .PHONY: convergence
-convergence: all $(CONVERGENCE_DECKS)
+convergence: all $(CONVERGENCE_DECKS) $(BUILD)/convergence/reference_tight.sp
 	signoff sim records/convergence.toml $(CONVERGENCE_BENCHES) --corner $(CONVERGENCE_CORNERS) \
 	    --samples 0 -j $(CONVERGENCE_JOBS) --out $(BUILD)/convergence/runs > $(BUILD)/convergence/runs.log 2>&1 \
 	    || (tail -5 $(BUILD)/convergence/runs.log; exit 1)
-	grep "^trim_" $(BUILD)/convergence/runs.log
+	signoff sim records/convergence.toml reference_tight --corner tt --samples 0 --out $(BUILD)/convergence/reference \
+	    > $(BUILD)/convergence/reference.log 2>&1 || (tail -5 $(BUILD)/convergence/reference.log; exit 1)
+	grep -h "^trim_\|^reference_tight" $(BUILD)/convergence/runs.log $(BUILD)/convergence/reference.log
