@@ -96,8 +96,18 @@ def fit_voters(bounds, centres=np.arange(-40, 40.01, 0.1), spreads=np.arange(1.0
     return best[1], best[2], crossed
 
 
-def run_record(folder):
-    """One CSV line of a run folder."""
+def estimated_best(untrimmed_mv, step_mv, codes=16):
+    """The code whose normal read would lie closest to the midpoint, from the reset code's error and a uniform step."""
+    errors = [abs(untrimmed_mv + (code - 8) * step_mv) for code in range(codes)]
+    return errors.index(min(errors))
+
+
+def run_record(folder, step_mv=None):
+    """One CSV line of a run folder.
+
+    A bench without a sweep (the reference bench) gets its best code estimated from its reset-code
+    read when step_mv is given.
+    """
     match = RUN.match(folder.name)
     if not match:
         raise RecordError(f"{folder}: not a corner or sample folder")
@@ -109,28 +119,35 @@ def run_record(folder):
             "searched_code": int(found["searched_code"]), "voters_centre_mv": centre, "voters_spread_mv": spread,
             "crossed_bounds": crossed, "row1_line_mean_mv": float(np.mean(row1)),
             "row1_line_sigma_mv": float(np.std(row1, ddof=1))}
-    for name in ("trimmed_signed_mv", "later_signed_mv", "untrimmed_signed_mv", "best_code", "searched_error_mv",
+    for name in ("trimmed_signed_mv", "later_signed_mv", "untrimmed_signed_mv", "searched_error_mv",
                  "held_error_mv", "best_error_mv"):
         if name in found:
             line[name] = found[name]
+    if "best_code" in found:
+        line["best_code"] = int(found["best_code"])
+    elif step_mv is not None and "untrimmed_signed_mv" in found:
+        line["best_code"] = estimated_best(found["untrimmed_signed_mv"], step_mv)
     for name, value in found.items():
         if re.fullmatch(r"cal\d+_(code|votes|error_mv|input_mean_mv|line_mean_mv|d_mv)", name):
             line[name] = value
     return line
 
 
-def records(folder, bench):
-    runs = sorted(path for path in (Path(folder) / "spec" / bench).glob("*") if path.is_dir())
+def records(folder, bench, step_mv=None):
+    runs = sorted((path for path in (Path(folder) / "spec" / bench).glob("*") if path.is_dir()),
+                  key=lambda path: (RUN.match(path.name)["corner"], int(RUN.match(path.name)["sample"] or 0)))
     if not runs:
         raise RecordError(f"no runs of {bench} under {folder}")
-    return [run_record(path) for path in runs]
+    return [run_record(path, step_mv) for path in runs]
 
 
-def write_csv(path, lines):
+def write_csv(path, lines, note=None):
     names = []
     for line in lines:
         names += [name for name in line if name not in names]
     with open(path, "w", newline="") as handle:
+        if note:
+            handle.write(f"# {note}\n")
         writer = csv.writer(handle)
         writer.writerow(names)
         for line in lines:
@@ -143,13 +160,20 @@ def main(argv=None):
     parser.add_argument("folder", type=Path, help="the --out folder of signoff sim")
     parser.add_argument("--bench", default="reference")
     parser.add_argument("--output", type=Path, required=True)
+    parser.add_argument("--step-mv", type=float, help="trim step for estimating the best code of a bench without a sweep")
+    parser.add_argument("--note", help="first line of the CSV, saying which run it was written from")
+    parser.add_argument("--samples-only", action="store_true", help="leave out the runs on nominal devices")
     args = parser.parse_args(argv)
     try:
-        lines = records(args.folder, args.bench)
+        lines = records(args.folder, args.bench, args.step_mv)
     except RecordError as error:
         sys.exit(f"search_records: {error}")
+    if args.samples_only:
+        lines = [line for line in lines if line["sample"]]
+        if not lines:
+            sys.exit("search_records: no mismatch samples")
     args.output.parent.mkdir(parents=True, exist_ok=True)
-    write_csv(args.output, lines)
+    write_csv(args.output, lines, args.note)
     for line in lines:
         print(f"{line['corner']} {line['sample']}: code {line['searched_code']}, voters {line['voters_centre_mv']:+.1f} mV"
               f" centre, {line['voters_spread_mv']:.2f} mV spread")

@@ -45,8 +45,9 @@ def test_voters_fit_finds_a_known_centre_and_spread():
 def test_records_of_a_run_folder(tmp_path):
     offsets = [2.0 * bit - 15 for bit in range(16)]
     write_run(tmp_path / "spec" / "reference" / "tt_sample_3", offsets, [-12.0, 4.0, 20.0, -2.0], code=9)
-    lines = search_records.records(tmp_path, "reference")
+    lines = search_records.records(tmp_path, "reference", step_mv=7.5)
     assert len(lines) == 1
+    assert lines[0]["best_code"] == 7
     assert lines[0]["sample"] == 3 and lines[0]["corner"] == "tt" and lines[0]["searched_code"] == 9
     assert lines[0]["row1_line_mean_mv"] == pytest.approx(-8.0)
     assert -12.0 < lines[0]["voters_centre_mv"] < 4.0
@@ -65,3 +66,10 @@ def test_missing_or_garbled_records_fail(tmp_path):
     (folder / "calibration_reads.csv").unlink()
     with pytest.raises(search_records.RecordError):
         search_records.records(tmp_path, "reference")
+
+
+def test_estimated_best_code_on_either_side():
+    assert search_records.estimated_best(6.0, 7.5) == 7
+    assert search_records.estimated_best(3.0, 7.5) == 8
+    assert search_records.estimated_best(-12.0, 7.5) == 10
+    assert search_records.estimated_best(100.0, 7.5) == 0
