@@ -160,3 +160,73 @@ The first cut was reviewed against its own waveforms, with diagnostic copies of 
      - Kickback from sixteen amplifiers on the joined halves against one on each data bitline.
      - The inputs stay isolated and the swing is bounded.
      - Read access bench with 0x0001 and 0xFFFE at ss_cold and ff_hot (project row read_access_bits, 96 bits). Met at both.
+
+Review of the drawn array and the search
+----------------------------------------
+
+The landed macro was reviewed with the trim bench's waveforms at tt, on nominal devices and on three fixed-seed samples, saving every amplifier's inputs. Let e_norm(c) be a normal read's reference error at code c, e_cal(c) the same in a calibration read of row 0, and d = e_norm(c) - e_cal(c). The findings below are closed in two steps. The first makes the benches that judge the search trustworthy and records what every calibration read sees, and the second repairs the search. Rows that the repair of the search closes say so. Figures marked converged come from the trim bench at a relative tolerance of 1e-4 without device bypass (see the design failures), and the 30-sample figures from ``signoff sim signoff/clire.toml reference --corner tt --samples 30`` on the schematic slice at the reference bench's own tolerance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and state
+   * - SR1
+     - serious
+     - The search rounds about 1.2 steps high. It decides at the calibration level, where the amplifiers' own offset and a level-dependent injection add to the half step, so d exceeds the half step.
+     - The search's decision point must be the normal read's, with the offset at the calibration level bounded and the half step sized against d at every corner. This belongs to the repair of the search.
+     - The trim bench prints every calibration read's code, row, votes, error and mean input, and d at each code that the search visits (``cal*_d_mv``), and the row trim_code. Converged, on nominal devices: d is 7.9 to 9.0 mV at tt and 9.2 to 10.8 mV at ff_hot on the later reads, against a half step of about 3.7 mV, and the search takes 8 at both corners where the best code is 7 at tt and 6 at ff_hot, so trim_code is missed at ff_hot (pending). Open until the search is repaired.
+   * - SR2
+     - serious
+     - A row-1 calibration read compares the data cells with the replica cells of their row, so its votes follow the cells' read current, not the reference.
+     - Decisions on lines that carry no cell current, for instance stored-0 reads. This belongs to the repair of the search.
+     - The per-read record gives each read's data lines against the halves' midpoint at the share (``cal*_line_mean_mv`` and the per-amplifier CSV). Over the 30 samples the mean of the 16 lines in a row-1 read sits -7.8 mV from the midpoint on average, with a sigma of 17.7 mV over samples (-35.7 to +32.0 mV), and the lines of one sample spread with a sigma of 34.5 mV. The model of the search carries these terms. Open until the search is repaired.
+   * - SR3
+     - serious
+     - The voters' offsets at the calibration level spread wider than the offset bench showed, and their common threshold wanders by sample.
+     - Budget the voters' centre within the search's error, and narrow or cancel the voters' spread at the calibration level, for instance with swapped-input calibration reads. This belongs to the repair of the search.
+     - The voters' threshold of each sample is fitted on its row-0 reads (``scripts/search_records.py``, a normal of one centre and one spread through each amplifier's bounds). Over the 30 samples the centre is +1.3 mV in input terms on average with a sigma of 4.2 mV over samples (-5.9 to +12.0 mV), and the spread 15.7 mV on average (9.0 to 30.0 mV). The offset bench now measures eight amplifiers of one half at the calibration level (RR1). Open until the search is repaired.
+   * - SR4
+     - moderate
+     - The first calibration read after the writes, and the first normal read after a write, err differently from later reads.
+     - Find what the writes leave on the lines, or condition with a read that decides nothing. This belongs to the repair of the search.
+     - The per-read record and the reference bench's two reads at the searched code. Converged at tt: in the first calibration read the data lines sit 4.2 mV above the halves at the share (0.1 to 0.3 mV in later reads) and the amplifiers' mean input is -6.0 mV, about 5 mV below what a later read at code 8 would give. The judged read errs 2.2 mV above a later read at the same code (tt, converged), and 1.5 mV above it on average over the 30 samples (sigma 0.9 mV). Open until the search is repaired.
+   * - SR5
+     - moderate
+     - CI takes 225 CPU minutes against 180, a third of it in the 30 reference samples at xtrtol 1.
+     - A search that decides with margin, then the reference bench at xtrtol 3 if its codes and figures agree with xtrtol 1. This belongs to the repair of the search.
+     - The CPU time of every bench and of CI in the README. Open.
+   * - SR6
+     - serious
+     - The trim bench's sweep carried several mV of integration error, so the best code that trim_code compares with moved with the tolerance.
+     - The trim bench runs on the slice with the extracted wiring at the XSPICE default tolerance, a relative tolerance of 1e-4 and no device bypass, and reads codes 7 and 8 again after the sweep.
+     - Project row trim_dnl (every step between codes 4 and 12 within half a mean step of the mean step) at every corner, and the convergence record in the design failures. Closed: DNL_PLACEHOLDER.
+   * - RR1
+     - serious
+     - The offset bench loaded each amplifier with values from before the develop loads, and its mismatch samples ran the fresh level alone.
+     - The offset bench holds the eight amplifiers of one REF half with the macro's loads and samples the calibration level too.
+     - Offset bench at every corner and over 30 samples (rows sense_offset_vdd, sense_offset_fresh, sense_offset_low, latch_offset_sigma, and the printed latch_offset_cal_sigma). RR1_PLACEHOLDER
+   * - RR2
+     - serious
+     - The figures that the repair is sized on carried about 3 mV of method error.
+     - Convergence shown against a tighter integration before anything is sized, and the DNL row as the sweep's standing check.
+     - The convergence record in the design failures (``make convergence``). Closed for the trim bench: at tt and ff_hot trapezoidal and Gear integration at a relative tolerance of 1e-4 agree within 0.17 mV on every e_norm, e_cal, mean input and d, and two reads at one held code within 0.5 mV. On nominal devices the votes of every calibration read are 0 or 16, so the votes' threshold is only bracketed there (between -6.0 and +5.4 mV of input at tt), and the offset bench gives it at the calibration level. The reference bench at its own tolerance reads 1.4 to 2.0 mV from the same deck at 1e-4 (tt, nominal), which the repair of the search must take into account (SR5).
+   * - RR3
+     - serious
+     - The read that is calibrated is not the read that is judged.
+     - Remove what a write leaves on the lines, or calibrate on the judged read's conditions. This belongs to the repair of the search.
+     - The reference bench prints the searched code, the judged read and a later read at the same code (``searched_code``, ``trimmed_signed_mv``, ``later_signed_mv``). Open until the search is repaired.
+   * - RR4
+     - moderate
+     - Larger input pairs cost input capacitance, half balance and read access.
+     - Prefer cancellation by swapped-input calibration reads. This belongs to the repair of the search.
+     - The model of the search records swapped-input candidates (``make search-model``). Open until the search is repaired.
+   * - RR5
+     - serious
+     - The benches' start-up wait was a fixed 16 cycles, so a longer search would leave them judging a row that was never written.
+     - The wait follows the control logic's last search step, and every macro bench fails on READY low at its first access or on a wrong judged word.
+     - Tests of every macro bench's post script with READY late and with a wrong judged word. Closed.

@@ -4,7 +4,7 @@
 CONVERGENCE_CORNERS := tt,ff_hot
 CONVERGENCE_JOBS ?= 6
 CONVERGENCE_BENCHES := trim_former trim_no_bypass trim_fine_trap trim_fine_gear trim_tight_bypass trim_tight_gear \
-    trim_tighter
+    trim_tighter trim_reltol2 trim_reltol2_bypass trim_tight_xtrtol3
 CONVERGENCE_DECKS := $(CONVERGENCE_BENCHES:%=$(BUILD)/convergence/%.sp)
 
 # the former setting, with device bypass at the default relative tolerance
@@ -17,12 +17,16 @@ CONVERGENCE_fine_gear := .option bypass=0 reltol=1e-3 method=gear\n.tran 10p {st
 CONVERGENCE_tight_bypass := .option bypass=1 reltol=1e-4\n.tran 100p {stimulus_end} 0 1n
 CONVERGENCE_tight_gear := .option bypass=0 reltol=1e-4 method=gear\n.tran 100p {stimulus_end} 0 1n
 CONVERGENCE_tighter := .option bypass=0 reltol=1e-5\n.tran 100p {stimulus_end} 0 1n
+CONVERGENCE_reltol2 := .option bypass=0 reltol=2e-4\n.tran 100p {stimulus_end} 0 1n
+CONVERGENCE_reltol2_bypass := .option bypass=1 reltol=2e-4\n.tran 100p {stimulus_end} 0 1n
+CONVERGENCE_tight_xtrtol3 := .option bypass=1 reltol=1e-4\n.tran 100p {stimulus_end} 0 1n
+XTRTOL_tight_xtrtol3 := 3
 
 # the decks keep the bench's other lines, with their includes taken from benches/
 $(BUILD)/convergence/trim_%.sp: benches/trim.sp mk/convergence.mk
 	@mkdir -p $(@D)
 	sed -e 's|^\.include slice.inc|.include ../../benches/slice.inc|' -e 's|^\.include \.\./build/|.include ../|' \
-	    -e '/^\.option /d' -e 's|^\.tran .*|$(CONVERGENCE_$*)|' $< > $@
+	    -e '/^\.option /d' -e 's|^\.tran .*|$(CONVERGENCE_$*)|' -e 's|^set xtrtol=1$$|set xtrtol=$(or $(XTRTOL_$*),1)|' $< > $@
 	@grep -q "benches/slice.inc" $@ && test "$$(grep -c '^\.option ' $@)" = 1
 
 # the reference bench once at tt at the trim bench's tolerance, against its own setting in CI
