@@ -12,6 +12,10 @@ CLIRE trim: the start-up search, two reads at the searched code, one read at eve
 set num_threads=1
 * the reads sit on the isolation kick, so the XSPICE default tolerance is kept
 set xtrtol=1
+* At this tolerance the operating point fails gmin and source stepping at sf_cold, and the default
+* transient operating point of 10 us at 100 ns steps then runs for longer than the bench, so it is
+* held to 100 ns at 1 ns steps. The two reset cycles follow it.
+optran 1 1 1 1n 100n 0
 save v(ready) v(tc0) v(tc1) v(tc2) v(tc3) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl5) v(xdut.share_n)
 + v(xdut.iso) v(xdut.sae) v(xdut.ref_a) v(xdut.ref_b) v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2)
 + v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5) v(xdut.rbl6) v(xdut.rbl7) v(xdut.rbl8) v(xdut.rbl9)

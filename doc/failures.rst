@@ -187,6 +187,23 @@ Trim sweep scattered at the default relative tolerance (SR6, RR2)
 
    The repeats are codes 7 and 8 read again minus their first reads, in mV. The trapezoidal run with a 10 ps ceiling stopped at tt with timestep too small on the supply branch at the first write, with the damping factor xmu at 0.49 as at its default. At a relative tolerance of 1e-4 without bypass, trapezoidal and Gear integration agree within 0.17 mV at every code of the sweep, on every calibration read's error and mean input, and on d at each code that the search visits, at both corners, so these figures are converged to within the 0.5 mV that the plan allows. Bypass at 1e-4 kept the sweep within 0.3 mV but moved the first calibration read's mean input by 1.0 mV at tt, so the bench runs without it. The settings at 1e-3 that looked converged by their step ceiling were not: Gear with a 10 ps ceiling still read code 8 again 2.5 mV apart at ff_hot. The converged sweep moves the best code at ff_hot from 7 to 6 (codes 6 and 7 at -2.5 and +4.5 mV), while the search keeps 8, so trim_code is missed there (see the per-read records below).
 
+Per-read records of the present search (SR1 to SR4)
+   The trim and reference benches now print every calibration read of the search (its row, code, votes, reference error, the mean and sigma of the sixteen amplifiers' inputs at latch enable, and the mean of the data lines against the halves' midpoint at the share), and the trim bench prints d at each code that a row-0 read visits. On nominal devices every calibration read votes 0 or 16, so the search is decided by the first pair of reads. At code 8 row 0 votes 0 and row 1 votes 16, the tie keeps the bit, and every later pair votes 32, so the search ends on 8 at every corner (converged trim bench, ``signoff sim signoff/clire.toml trim`` at each corner with no mismatch):
+
+   ========  ========  =========  ==============  ==============  ===============  =================  ===========
+   corner    searched  best       e_norm at 7, 8  judged, later   d at codes 9-12  first read input   row-1 lines
+   ========  ========  =========  ==============  ==============  ===============  =================  ===========
+   tt        8         7          -0.5, +7.0      +9.4, +7.1      7.9 to 9.0       -6.0 mV            -7.3 mV
+   ss_cold   8         8          -4.3, +3.1      +4.7, +3.3      5.2 to 6.1       -5.9 mV            -7.6 mV
+   ff_hot    8         6          +4.5, +11.6     +13.9, +11.8    9.2 to 10.8      -2.0 mV            -9.3 mV
+   sf_cold   SF_ROW
+   fs_hot    8         7          -1.6, +5.1      +6.2, +5.1      4.1 to 4.8       -3.2 mV            -7.0 mV
+   ========  ========  =========  ==============  ==============  ===============  =================  ===========
+
+   The judged read is the first normal read after the write of row 5 and the later one the read after it at the same code. d is given in reference error at the later row-0 reads, against a half step of about 3.7 mV. In the first calibration read the data lines sit 3.8 to 5.9 mV above the halves at the share (0.7 to 2.2 mV in later reads), so the amplifiers see REF about 5 mV lower there than a later read at the same code would show. The amplifiers' mean input at the later row-0 reads is accordingly 0.7 to 2.2 mV below e_cal, and the lines of a row-1 read sit 7 to 9 mV below the halves. The cause of the one-code bias is therefore d, the calibration read's distance from a normal read, at two to three times the half step, which rounds the search at about 10 mV of e_norm at tt in place of 3.7 mV. At ff_hot that lands the search two codes from the converged sweep's best.
+
+   Over the 30 samples of the reference bench at tt (``signoff sim signoff/clire.toml reference --corner tt --samples 30``, slice, the bench's own tolerance), the searched code lay one above its best code in 14, on it in 11, two above in 2, three above in 1 and one below in 2, where the best code is estimated from the reset-code read and a step of 7.44 mV. The reference error after the trim was 0.32 to 25.59 mV, above 15 mV in 3. Each sample's votes at row 0 were fitted with a normal threshold of one centre and one spread through each amplifier's bounds: the centre, in terms of the amplifiers' inputs, is +1.3 mV on average with a sigma of 4.2 mV over the samples, and the spread 9.0 to 30.0 mV (15.7 mV on average). The row-1 lines sit -7.8 mV from the halves on average with a sigma of 17.7 mV over samples, and the lines of one sample spread by 34.5 mV (sigma), so the row-1 votes follow the cells, not the reference. The judged read errs 1.5 mV above the later read on average (sigma 0.9 mV). The same deck at tt at the trim bench's tolerance gives 9.35, 7.14 and 7.10 mV for the judged, later and reset-code reads against 7.94, 8.40 and 5.90 mV at the bench's own tolerance, so the reference bench's figures carry up to 2 mV of method error. The records are in ``doc/search/transistor_samples.csv``, written by ``scripts/search_records.py``.
+
 Benches could judge a row that was never written (RR5)
    Every macro bench waited a fixed 16 cycles after the reset release before its first access, and only the pattern bench looked at READY. A search one cycle longer would have left READY low at the write of row 5, the macro would have ignored it, and the reference and trim benches would have judged a row holding whatever the search left, with nothing failing. The wait now follows the control logic's last search step (``LastStep``, read from ``rtl/clire_ctrl.sv``, plus one idle cycle), every macro bench fails when READY is low at the edge that takes its first access, and the reference and trim benches fail when a judged read (the searched read, the later read at the searched code, the reset-code read and every forced read of the sweep) does not return the written word.
 

@@ -4,7 +4,7 @@
 CONVERGENCE_CORNERS := tt,ff_hot
 CONVERGENCE_JOBS ?= 6
 CONVERGENCE_BENCHES := trim_former trim_no_bypass trim_fine_trap trim_fine_gear trim_tight_bypass trim_tight_gear \
-    trim_tighter trim_reltol2 trim_reltol2_bypass trim_tight_xtrtol3
+    trim_tighter trim_reltol2 trim_reltol2_bypass trim_tight_xtrtol3 trim_tight_xtrtol2
 CONVERGENCE_DECKS := $(CONVERGENCE_BENCHES:%=$(BUILD)/convergence/%.sp)
 
 # the former setting, with device bypass at the default relative tolerance
@@ -21,6 +21,8 @@ CONVERGENCE_reltol2 := .option bypass=0 reltol=2e-4\n.tran 100p {stimulus_end} 0
 CONVERGENCE_reltol2_bypass := .option bypass=1 reltol=2e-4\n.tran 100p {stimulus_end} 0 1n
 CONVERGENCE_tight_xtrtol3 := .option bypass=1 reltol=1e-4\n.tran 100p {stimulus_end} 0 1n
 XTRTOL_tight_xtrtol3 := 3
+CONVERGENCE_tight_xtrtol2 := .option bypass=0 reltol=1e-4\n.tran 100p {stimulus_end} 0 1n
+XTRTOL_tight_xtrtol2 := 2
 
 # the decks keep the bench's other lines, with their includes taken from benches/
 $(BUILD)/convergence/trim_%.sp: benches/trim.sp mk/convergence.mk
