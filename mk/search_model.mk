@@ -13,3 +13,17 @@ search-model: doc/search/mismatch_inferred.csv
 doc/search/mismatch_inferred.csv: doc/mismatch/reference.csv records/search_terms.toml clire_meas/search_model.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m clire_meas.search_model infer $< --corner tt --out $@
+
+# per-sample records of the search from the reference bench's 30 sign-off samples, outside CI; signoff
+# sim exits 1 on a missed row as well as on a failed run, so the records are read either way and
+# search_records.py fails on a run without them
+SEARCH_RECORD_NOTE := written by scripts/search_records.py from signoff sim signoff/clire.toml reference --corner tt \
+    --samples 30 (schematic slice at the reference bench's own tolerance); best_code is estimated from the reset-code \
+    read and the converged trim step of 7.48 mV at tt
+
+.PHONY: search-records
+search-records: all
+	signoff sim signoff/clire.toml reference --corner tt --samples 30 -j $(SEARCH_JOBS) --out $(BUILD)/search_records \
+	    > $(BUILD)/search_records.log 2>&1 || tail -3 $(BUILD)/search_records.log
+	$(PYTHON) scripts/search_records.py $(BUILD)/search_records --bench reference --step-mv 7.48 --samples-only \
+	    --output doc/search/transistor_samples.csv --note "$(SEARCH_RECORD_NOTE)"

@@ -128,7 +128,9 @@ def run_record(folder, step_mv=None):
     elif step_mv is not None and "untrimmed_signed_mv" in found:
         line["best_code"] = estimated_best(found["untrimmed_signed_mv"], step_mv)
     for name, value in found.items():
-        if re.fullmatch(r"cal\d+_(code|votes|error_mv|input_mean_mv|line_mean_mv|d_mv)", name):
+        if re.fullmatch(r"cal\d+_(code|votes)", name):
+            line[name] = int(value)
+        elif re.fullmatch(r"cal\d+_(error_mv|input_mean_mv|line_mean_mv|d_mv)", name):
             line[name] = value
     return line
 
