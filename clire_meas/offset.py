@@ -26,7 +26,7 @@ CAP_STEP_MV = 100.0
 CAP_WINDOW = (0.9e-9, 1.8e-9)
 CHECKS_MV = (100.0, -5.0, 5.0)
 STEPS = 16
-COARSE_FIRST_MV = -60.0
+COARSE_FIRST_MV = -72.0
 COARSE_STEP_MV = 8.0
 FINE_STEP_MV = 1.0
 # a fine staircase starts this far below the first coarse step that gave Q = 0
@@ -54,8 +54,9 @@ def slots():
 
 
 def coarse_mv():
-    """RBL minus REF at the source for every decision slot of one common level in the first run."""
-    return list(CHECKS_MV) + [COARSE_FIRST_MV + COARSE_STEP_MV * step for step in range(STEPS)]
+    """RBL minus REF at the source for every decision slot of one common level in the first run, which has no checks
+    and steps through the whole section."""
+    return [COARSE_FIRST_MV + COARSE_STEP_MV * step for step in range(slots())]
 
 
 def fine_mv(start):
@@ -67,7 +68,7 @@ def fine_start_mv(bits):
     """First step of a line's fine staircase from its coarse decisions (Q of each coarse step), as the deck places it.
     With no Q = 0 the staircase goes past the top, where the coarse decisions already put the offset outside."""
     zeros = [step for step, bit in enumerate(bits) if not bit]
-    return COARSE_FIRST_MV + COARSE_STEP_MV * (zeros[0] if zeros else STEPS) - FINE_BELOW_MV
+    return COARSE_FIRST_MV + COARSE_STEP_MV * (zeros[0] if zeros else slots()) - FINE_BELOW_MV
 
 
 def section_start(index):
@@ -84,11 +85,6 @@ def stop_time(levels):
     return section_start(levels) + 1.9e-9
 
 
-def deck_read_time(index, slot):
-    """Time at which the deck reads Q for the decision in slot 'slot' of common level LEVELS[index]."""
-    return section_start(index) + (slot + 1) * PERIOD + DECK_READ
-
-
 def pwl():
     """The sources of the deck as continuation lines: the coarse staircase of every line, REF, and each
     line's fine staircase, whose steps start at its deck parameter startKNAME (in volts)."""
@@ -101,14 +97,14 @@ def pwl():
         before = LEVELS[index - 1] if index else TOP
         if before != name:
             ref += [(start, before), (start + EDGE, name)]
-        for slot, level in enumerate(coarse_mv()):
+        for slot, (level, check) in enumerate(zip(coarse_mv(), fine_mv(0.0))):
             when = start + slot * PERIOD
             coarse += [(when, coarse[-1][1], coarse[-1][2]), (when + EDGE, name, f"{level / 1000:+.3f}")]
             for amplifier, fine in enumerate(fines):
                 if slot < len(CHECKS_MV):
-                    step = f"{level / 1000:+.3f}"
+                    step = f"{check / 1000:+.3f}"
                 else:
-                    step = f"+start{amplifier}{name}{(slot - len(CHECKS_MV)) * FINE_STEP_MV / 1000:+.3f}"
+                    step = f"+start{amplifier}{name}{check / 1000:+.3f}"
                 fine += [(when, fine[-1][1], fine[-1][2]), (when + EDGE, name, step)]
 
     def words(points):
@@ -144,17 +140,17 @@ def decisions(record, vdd, amplifier):
     return found
 
 
-def checked(found, levels, step):
+def checked(found, levels, step, checks=0):
     """The staircase decisions of one common level, after checking the section against the levels it should hold
-    (RBL minus REF at the source) and the staircase against its step."""
+    (RBL minus REF at the source), its first 'checks' slots against CHECKS_MV, and the staircase against its step."""
     if len(found) != len(levels):
         raise waves.WaveError(f"{len(found)} decisions, not {len(levels)}")
-    if found[0][1]:
+    if checks and found[0][1]:
         raise waves.WaveError(f"RBL {found[0][0]:.1f} mV above REF gave Q = 1")
     for (difference, _), level in zip(found, levels):
         if abs(difference - level) > DRIFT_TOLERANCE_MV:
             raise waves.WaveError(f"an input difference of {difference:.3f} mV where the staircase has {level:.3f} mV")
-    staircase = found[len(CHECKS_MV):]
+    staircase = found[checks:]
     for (before, _), (after, _) in zip(staircase, staircase[1:]):
         if abs(after - before - step) > STEP_TOLERANCE_MV:
             raise waves.WaveError(f"a staircase step of {after - before:.3f} mV from {before:.3f} mV")
@@ -185,7 +181,7 @@ def level_offset(coarse, fine, index, amplifier):
     coarse, fine = coarse[index * size:(index + 1) * size], fine[index * size:(index + 1) * size]
     rough = checked(coarse, coarse_mv(), COARSE_STEP_MV)
     start = fine_start_mv([bit for _, bit in rough])
-    steps = checked(fine, fine_mv(start), FINE_STEP_MV)
+    steps = checked(fine, fine_mv(start), FINE_STEP_MV, checks=len(CHECKS_MV))
     if len({bit for _, bit in rough}) == 1:
         raise OutsideStaircase(f"the coarse staircase gives Q = {int(rough[0][1])} throughout")
     try:
