@@ -21,26 +21,26 @@ vsupply vdd 0 {vdd}
 * sources typed by python3 -m clire_meas.offset --pwl: the coarse staircase of the first run on every line,
 * REF, and the fine staircase of each line in the second run
 vrbl rbl_s 0 pwl(
-+ 0n {level_vdd-0.100} 1n {level_vdd-0.100} 1.1n {level_vdd+0.000} 4n {level_vdd+0.000} 4.1n {level_fresh-0.072} 8n {level_fresh-0.072}
-+ 8.1n {level_fresh-0.064} 12n {level_fresh-0.064} 12.1n {level_fresh-0.056} 16n {level_fresh-0.056} 16.1n {level_fresh-0.048} 20n {level_fresh-0.048}
-+ 20.1n {level_fresh-0.040} 24n {level_fresh-0.040} 24.1n {level_fresh-0.032} 28n {level_fresh-0.032} 28.1n {level_fresh-0.024} 32n {level_fresh-0.024}
-+ 32.1n {level_fresh-0.016} 36n {level_fresh-0.016} 36.1n {level_fresh-0.008} 40n {level_fresh-0.008} 40.1n {level_fresh+0.000} 44n {level_fresh+0.000}
-+ 44.1n {level_fresh+0.008} 48n {level_fresh+0.008} 48.1n {level_fresh+0.016} 52n {level_fresh+0.016} 52.1n {level_fresh+0.024} 56n {level_fresh+0.024}
-+ 56.1n {level_fresh+0.032} 60n {level_fresh+0.032} 60.1n {level_fresh+0.040} 64n {level_fresh+0.040} 64.1n {level_fresh+0.048} 68n {level_fresh+0.048}
-+ 68.1n {level_fresh+0.056} 72n {level_fresh+0.056} 72.1n {level_fresh+0.064} 76n {level_fresh+0.064} 76.1n {level_fresh+0.072} 80n {level_fresh+0.072}
-+ 80.1n {level_vdd-0.072} 84n {level_vdd-0.072} 84.1n {level_vdd-0.064} 88n {level_vdd-0.064} 88.1n {level_vdd-0.056} 92n {level_vdd-0.056}
-+ 92.1n {level_vdd-0.048} 96n {level_vdd-0.048} 96.1n {level_vdd-0.040} 100n {level_vdd-0.040} 100.1n {level_vdd-0.032} 104n {level_vdd-0.032}
-+ 104.1n {level_vdd-0.024} 108n {level_vdd-0.024} 108.1n {level_vdd-0.016} 112n {level_vdd-0.016} 112.1n {level_vdd-0.008} 116n {level_vdd-0.008}
-+ 116.1n {level_vdd+0.000} 120n {level_vdd+0.000} 120.1n {level_vdd+0.008} 124n {level_vdd+0.008} 124.1n {level_vdd+0.016} 128n {level_vdd+0.016}
-+ 128.1n {level_vdd+0.024} 132n {level_vdd+0.024} 132.1n {level_vdd+0.032} 136n {level_vdd+0.032} 136.1n {level_vdd+0.040} 140n {level_vdd+0.040}
-+ 140.1n {level_vdd+0.048} 144n {level_vdd+0.048} 144.1n {level_vdd+0.056} 148n {level_vdd+0.056} 148.1n {level_vdd+0.064} 152n {level_vdd+0.064}
-+ 152.1n {level_vdd+0.072} 156n {level_vdd+0.072} 156.1n {level_low-0.072} 160n {level_low-0.072} 160.1n {level_low-0.064} 164n {level_low-0.064}
-+ 164.1n {level_low-0.056} 168n {level_low-0.056} 168.1n {level_low-0.048} 172n {level_low-0.048} 172.1n {level_low-0.040} 176n {level_low-0.040}
-+ 176.1n {level_low-0.032} 180n {level_low-0.032} 180.1n {level_low-0.024} 184n {level_low-0.024} 184.1n {level_low-0.016} 188n {level_low-0.016}
-+ 188.1n {level_low-0.008} 192n {level_low-0.008} 192.1n {level_low+0.000} 196n {level_low+0.000} 196.1n {level_low+0.008} 200n {level_low+0.008}
-+ 200.1n {level_low+0.016} 204n {level_low+0.016} 204.1n {level_low+0.024} 208n {level_low+0.024} 208.1n {level_low+0.032} 212n {level_low+0.032}
-+ 212.1n {level_low+0.040} 216n {level_low+0.040} 216.1n {level_low+0.048} 220n {level_low+0.048} 220.1n {level_low+0.056} 224n {level_low+0.056}
-+ 224.1n {level_low+0.064} 228n {level_low+0.064} 228.1n {level_low+0.072}
++ 0n {level_vdd-0.100} 1n {level_vdd-0.100} 1.1n {level_vdd+0.000} 4n {level_vdd+0.000} 4.1n {level_fresh+0.100} 8n {level_fresh+0.100}
++ 8.1n {level_fresh-0.068} 12n {level_fresh-0.068} 12.1n {level_fresh-0.060} 16n {level_fresh-0.060} 16.1n {level_fresh-0.052} 20n {level_fresh-0.052}
++ 20.1n {level_fresh-0.044} 24n {level_fresh-0.044} 24.1n {level_fresh-0.036} 28n {level_fresh-0.036} 28.1n {level_fresh-0.028} 32n {level_fresh-0.028}
++ 32.1n {level_fresh-0.020} 36n {level_fresh-0.020} 36.1n {level_fresh-0.012} 40n {level_fresh-0.012} 40.1n {level_fresh-0.004} 44n {level_fresh-0.004}
++ 44.1n {level_fresh+0.004} 48n {level_fresh+0.004} 48.1n {level_fresh+0.012} 52n {level_fresh+0.012} 52.1n {level_fresh+0.020} 56n {level_fresh+0.020}
++ 56.1n {level_fresh+0.028} 60n {level_fresh+0.028} 60.1n {level_fresh+0.036} 64n {level_fresh+0.036} 64.1n {level_fresh+0.044} 68n {level_fresh+0.044}
++ 68.1n {level_fresh+0.052} 72n {level_fresh+0.052} 72.1n {level_fresh+0.060} 76n {level_fresh+0.060} 76.1n {level_fresh+0.068} 80n {level_fresh+0.068}
++ 80.1n {level_vdd+0.100} 84n {level_vdd+0.100} 84.1n {level_vdd-0.068} 88n {level_vdd-0.068} 88.1n {level_vdd-0.060} 92n {level_vdd-0.060}
++ 92.1n {level_vdd-0.052} 96n {level_vdd-0.052} 96.1n {level_vdd-0.044} 100n {level_vdd-0.044} 100.1n {level_vdd-0.036} 104n {level_vdd-0.036}
++ 104.1n {level_vdd-0.028} 108n {level_vdd-0.028} 108.1n {level_vdd-0.020} 112n {level_vdd-0.020} 112.1n {level_vdd-0.012} 116n {level_vdd-0.012}
++ 116.1n {level_vdd-0.004} 120n {level_vdd-0.004} 120.1n {level_vdd+0.004} 124n {level_vdd+0.004} 124.1n {level_vdd+0.012} 128n {level_vdd+0.012}
++ 128.1n {level_vdd+0.020} 132n {level_vdd+0.020} 132.1n {level_vdd+0.028} 136n {level_vdd+0.028} 136.1n {level_vdd+0.036} 140n {level_vdd+0.036}
++ 140.1n {level_vdd+0.044} 144n {level_vdd+0.044} 144.1n {level_vdd+0.052} 148n {level_vdd+0.052} 148.1n {level_vdd+0.060} 152n {level_vdd+0.060}
++ 152.1n {level_vdd+0.068} 156n {level_vdd+0.068} 156.1n {level_low+0.100} 160n {level_low+0.100} 160.1n {level_low-0.068} 164n {level_low-0.068}
++ 164.1n {level_low-0.060} 168n {level_low-0.060} 168.1n {level_low-0.052} 172n {level_low-0.052} 172.1n {level_low-0.044} 176n {level_low-0.044}
++ 176.1n {level_low-0.036} 180n {level_low-0.036} 180.1n {level_low-0.028} 184n {level_low-0.028} 184.1n {level_low-0.020} 188n {level_low-0.020}
++ 188.1n {level_low-0.012} 192n {level_low-0.012} 192.1n {level_low-0.004} 196n {level_low-0.004} 196.1n {level_low+0.004} 200n {level_low+0.004}
++ 200.1n {level_low+0.012} 204n {level_low+0.012} 204.1n {level_low+0.020} 208n {level_low+0.020} 208.1n {level_low+0.028} 212n {level_low+0.028}
++ 212.1n {level_low+0.036} 216n {level_low+0.036} 216.1n {level_low+0.044} 220n {level_low+0.044} 220.1n {level_low+0.052} 224n {level_low+0.052}
++ 224.1n {level_low+0.060} 228n {level_low+0.060} 228.1n {level_low+0.068}
 + )
 vref ref_s 0 pwl(
 + 0n {level_vdd} 4n {level_vdd} 4.1n {level_fresh} 80n {level_fresh} 80.1n {level_vdd} 156n {level_vdd}
@@ -391,9 +391,10 @@ save v(rbl0) v(rbl1) v(rbl2) v(rbl3) v(rbl4) v(rbl5) v(rbl6) v(rbl7) v(ref) v(is
 + v(qb1) v(q2) v(qb2) v(q3) v(qb3) v(q4) v(qb4) v(q5) v(qb5) v(q6) v(qb6) v(q7) v(qb7) v(sampled)
 + v(xsense0.gp) v(xsense0.gn) i(vinput)
 
-* First run, the coarse staircase on every line. It only places the fine staircases, whose steps
-* start 12 mV below its first Q = 0, so it runs at a step ceiling of 50 ps with a charge tolerance
-* of 1e-16 C, which moves a threshold by under 1 mV and costs about a third less.
+* First run, the coarse staircase on every line after a check at +100 mV, so that every step
+* follows a decision as in the second run. It only places the fine staircases, which start 12 mV
+* below each line's first Q = 0, so it runs at a step ceiling of 50 ps with a charge tolerance of
+* 1e-16 C, which moves a threshold by under 1 mV and costs about a third less.
 option chgtol=1e-16
 tran 10p $&stop 0 50p
 rusage
@@ -407,17 +408,17 @@ let index = 0
 foreach level fresh vdd low
   if index < levels
     foreach amplifier 0 1 2 3 4 5 6 7
-      let first = 19
-      let step = 18
+      let first = 18
+      let step = 17
       while step >= 0
-        let sample = floor((((1 + index * 19 + step + 1) * 4 + 1.2) * 1e-9) / 10e-12 + 0.5)
+        let sample = floor((((1 + index * 19 + 1 + step + 1) * 4 + 1.2) * 1e-9) / 10e-12 + 0.5)
         let bit = v(q$amplifier)[sample]
         if bit < half
           let first = step
         end
         let step = step - 1
       end
-      let start = (-72 + 8 * first - 12) / 1000
+      let start = (-68 + 8 * first - 12) / 1000
       alterparam start$amplifier$level = $&start
     end
   end

@@ -26,7 +26,7 @@ CAP_STEP_MV = 100.0
 CAP_WINDOW = (0.9e-9, 1.8e-9)
 CHECKS_MV = (100.0, -5.0, 5.0)
 STEPS = 16
-COARSE_FIRST_MV = -72.0
+COARSE_FIRST_MV = -68.0
 COARSE_STEP_MV = 8.0
 FINE_STEP_MV = 1.0
 # a fine staircase starts this far below the first coarse step that gave Q = 0
@@ -54,9 +54,9 @@ def slots():
 
 
 def coarse_mv():
-    """RBL minus REF at the source for every decision slot of one common level in the first run, which has no checks
-    and steps through the whole section."""
-    return [COARSE_FIRST_MV + COARSE_STEP_MV * step for step in range(slots())]
+    """RBL minus REF at the source for every decision slot of one common level in the first run, whose section holds
+    the first check alone, so that every step follows a decision as in the second run."""
+    return [CHECKS_MV[0]] + [COARSE_FIRST_MV + COARSE_STEP_MV * step for step in range(slots() - 1)]
 
 
 def fine_mv(start):
@@ -68,7 +68,7 @@ def fine_start_mv(bits):
     """First step of a line's fine staircase from its coarse decisions (Q of each coarse step), as the deck places it.
     With no Q = 0 the staircase goes past the top, where the coarse decisions already put the offset outside."""
     zeros = [step for step, bit in enumerate(bits) if not bit]
-    return COARSE_FIRST_MV + COARSE_STEP_MV * (zeros[0] if zeros else slots()) - FINE_BELOW_MV
+    return COARSE_FIRST_MV + COARSE_STEP_MV * (zeros[0] if zeros else len(bits)) - FINE_BELOW_MV
 
 
 def section_start(index):
@@ -179,7 +179,7 @@ def level_offset(coarse, fine, index, amplifier):
     """Offset and resolution of one amplifier at common level LEVELS[index] from the decisions of both runs."""
     size = slots()
     coarse, fine = coarse[index * size:(index + 1) * size], fine[index * size:(index + 1) * size]
-    rough = checked(coarse, coarse_mv(), COARSE_STEP_MV)
+    rough = checked(coarse, coarse_mv(), COARSE_STEP_MV, checks=1)
     start = fine_start_mv([bit for _, bit in rough])
     steps = checked(fine, fine_mv(start), FINE_STEP_MV, checks=len(CHECKS_MV))
     if len({bit for _, bit in rough}) == 1:

@@ -84,7 +84,7 @@ def answers_for(slots, thresholds, drift_mv=0.0):
 
 def starts_for(coarse, levels=offset.LEVELS):
     """Fine starts that the deck places from a coarse run's answers."""
-    return [{name: offset.fine_start_mv([coarse[index * SLOTS + slot][amplifier] for slot in range(SLOTS)])
+    return [{name: offset.fine_start_mv([coarse[index * SLOTS + slot][amplifier] for slot in range(1, SLOTS)])
              for index, name in enumerate(levels)} for amplifier in range(offset.AMPLIFIERS)]
 
 
@@ -108,9 +108,9 @@ def fine_slot_of(name, step):
 
 
 def test_fine_start_sits_below_the_first_coarse_zero():
-    assert offset.fine_start_mv([True] * 9 + [False] * 10) == pytest.approx(-72 + 8 * 9 - 12)
-    assert offset.fine_start_mv([True, False, True] + [False] * 16) == pytest.approx(-72 + 8 - 12)
-    assert offset.fine_start_mv([True] * 19) == pytest.approx(-72 + 8 * 19 - 12)
+    assert offset.fine_start_mv([True] * 9 + [False] * 9) == pytest.approx(-68 + 8 * 9 - 12)
+    assert offset.fine_start_mv([True, False, True] + [False] * 15) == pytest.approx(-68 + 8 - 12)
+    assert offset.fine_start_mv([True] * 18) == pytest.approx(-68 + 8 * 18 - 12)
 
 
 @pytest.mark.parametrize("thresholds, expected", [
@@ -145,8 +145,8 @@ def test_eight_amplifiers_at_the_calibration_and_fresh_levels():
 def test_fine_staircases_follow_each_amplifier():
     coarse, fine = records(([-30.6, 25.4, 0.4, 0.4, 0.4, 0.4, 0.4, 0.4], 0.4, 0.4))
     found = [offset.decisions(fine, VDD, amplifier) for amplifier in range(2)]
-    assert found[0][fine_slot_of("fresh", 0)][0] == pytest.approx(-72 + 8 * 6 - 12, abs=0.01)
-    assert found[1][fine_slot_of("fresh", 0)][0] == pytest.approx(-72 + 8 * 13 - 12, abs=0.01)
+    assert found[0][fine_slot_of("fresh", 0)][0] == pytest.approx(-68 + 8 * 5 - 12, abs=0.01)
+    assert found[1][fine_slot_of("fresh", 0)][0] == pytest.approx(-68 + 8 * 12 - 12, abs=0.01)
     assert found[0][0] == (pytest.approx(100.0, abs=0.01), False)
 
 
@@ -154,8 +154,9 @@ def test_decisions_read_inputs_and_q():
     coarse, fine = records((3.3, 3.3, 3.3))
     found = offset.decisions(coarse, VDD, 5)
     assert len(found) == SLOTS * len(offset.LEVELS)
-    assert found[0] == (pytest.approx(-72.0, abs=0.01), True)
-    assert found[SLOTS - 1] == (pytest.approx(72.0, abs=0.01), False)
+    assert found[0] == (pytest.approx(100.0, abs=0.01), False)
+    assert found[1] == (pytest.approx(-68.0, abs=0.01), True)
+    assert found[SLOTS - 1] == (pytest.approx(68.0, abs=0.01), False)
     assert [bit for _, bit in offset.decisions(fine, VDD, 5)[:3]] == [False, True, False]
 
 
@@ -201,18 +202,18 @@ def test_no_enable_to_q_when_a_check_goes_the_same_way():
 def test_chatter_next_to_the_threshold_still_resolves():
     def chatter(slots, thresholds):
         answers = answers_for(slots, thresholds)
-        answers[fine_slot_of("fresh", 3)][3] = False
-        answers[fine_slot_of("fresh", 5)][3] = True
+        answers[fine_slot_of("fresh", 7)][3] = False
+        answers[fine_slot_of("fresh", 9)][3] = True
         return answers
-    # the fine staircase of a 0.4 mV threshold starts at -4 mV, so steps 3 and 5 lie at -1 and +1 mV
+    # the fine staircase of a 0.4 mV threshold starts at -8 mV, so steps 7 and 9 lie at -1 and +1 mV
     found = offset.figures(*records(fine_answers=chatter), VDD)
     assert found["fresh_offset3_mv"] == pytest.approx(0.0, abs=0.01)
     assert found["fresh_offset0_mv"] == pytest.approx(0.5, abs=0.01)
 
 
-# fine steps from -4 to +11 mV around a threshold of 0.4 mV
-@pytest.mark.parametrize("steps, expected, resolved", [((2,), -1.0, 1), ((0,), -2.0, 1), ((15,), 6.0, 0),
-                                                      ((2, 14), 4.0, 0)])
+# fine steps from -8 to +7 mV around a threshold of 0.4 mV
+@pytest.mark.parametrize("steps, expected, resolved", [((5,), -1.5, 1), ((0,), -4.0, 1), ((15,), 4.0, 1),
+                                                      ((2, 15), 0.5, 0)])
 def test_a_stray_fine_decision_widens_the_band(steps, expected, resolved):
     def stray(slots, thresholds):
         answers = answers_for(slots, thresholds)
@@ -228,7 +229,7 @@ def test_a_stray_fine_decision_widens_the_band(steps, expected, resolved):
 def test_a_wrong_coarse_decision_far_from_the_threshold_fails_the_resolution():
     coarse, fine = records()
     time = coarse["time"]
-    # the coarse step of +32 mV at the low level latched as Q = 1, which leaves the fine staircase in place
+    # the coarse step of +28 mV at the low level latched as Q = 1, which leaves the fine staircase in place
     start = offset.section_start(2) + 13 * offset.PERIOD
     coarse["q0"][(time >= start + 2e-9) & (time < start + offset.PERIOD + 2e-9)] = VDD
     coarse["qb0"][(time >= start + 2e-9) & (time < start + offset.PERIOD + 2e-9)] = 0.0
@@ -380,9 +381,9 @@ def test_deck_levels_and_section_length():
 
 def test_deck_places_the_fine_staircases_as_the_script_does():
     deck = DECK.read_text()
-    read = f"(((1 + index * {SLOTS} + step + 1) * {offset.PERIOD * 1e9:g} + {offset.DECK_READ * 1e9:g})"
+    read = f"(((1 + index * {SLOTS} + 1 + step + 1) * {offset.PERIOD * 1e9:g} + {offset.DECK_READ * 1e9:g})"
     assert read in deck
-    assert f"let first = {SLOTS}" in deck and f"let step = {SLOTS - 1}" in deck
+    assert f"let first = {SLOTS - 1}" in deck and f"let step = {SLOTS - 2}" in deck
     rule = f"let start = ({offset.COARSE_FIRST_MV:g} + {offset.COARSE_STEP_MV:g} * first - {offset.FINE_BELOW_MV:g}) / 1000"
     assert rule in deck
     assert f"foreach level {' '.join(offset.LEVELS)}" in deck
