@@ -39,8 +39,9 @@ READ_AFTER_FALL = 1.5e-9
 DECK_READ = 1.2e-9
 
 # The lines float from before isolation, and each one drifts by up to a few mV while the amplifier
-# recovers from its last decision, so the staircase is checked step by step.
-STEP_TOLERANCE_MV = 0.25
+# recovers from its last decision, by an amount that follows that decision, so the staircase is checked
+# step by step, each step to a quarter of its size.
+STEP_TOLERANCE = 0.25
 DRIFT_TOLERANCE_MV = 5.0
 
 
@@ -152,7 +153,7 @@ def checked(found, levels, step, checks=0):
             raise waves.WaveError(f"an input difference of {difference:.3f} mV where the staircase has {level:.3f} mV")
     staircase = found[checks:]
     for (before, _), (after, _) in zip(staircase, staircase[1:]):
-        if abs(after - before - step) > STEP_TOLERANCE_MV:
+        if abs(after - before - step) > STEP_TOLERANCE * step:
             raise waves.WaveError(f"a staircase step of {after - before:.3f} mV from {before:.3f} mV")
     if not staircase[0][1] and staircase[-1][1]:
         raise waves.WaveError("the staircase starts at Q = 0 and ends at Q = 1, the wrong way round")

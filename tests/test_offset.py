@@ -314,6 +314,19 @@ def test_misplaced_step_fails():
         offset.figures(coarse, fine, VDD)
 
 
+@pytest.mark.parametrize("shift_mv, fails", [(1.5, False), (2.5, True)])
+def test_coarse_steps_are_checked_to_a_quarter_of_their_size(shift_mv, fails):
+    coarse, fine = records()
+    time = coarse["time"]
+    start = offset.section_start(0) + 6 * offset.PERIOD
+    coarse["rbl6"][(time >= start) & (time < start + offset.PERIOD)] += shift_mv / 1000
+    if fails:
+        with pytest.raises(waves.WaveError, match="staircase step"):
+            offset.figures(coarse, fine, VDD)
+    else:
+        assert offset.figures(coarse, fine, VDD)["fresh_offset6_mv"] == pytest.approx(0.5, abs=0.01)
+
+
 def test_line_far_from_the_staircase_fails():
     with pytest.raises(waves.WaveError, match="where the staircase has"):
         offset.figures(*records(drift_mv=6.0), VDD)
