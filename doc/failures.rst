@@ -121,7 +121,7 @@ Develop device kicked its half
    In the reference generator bench a lone develop pfet left the low half 30 to 47 mV off its target when it turned off. The develop is a transmission gate, doubled with the halves.
 
 Offset bench hid the REF half
-   Driving both lines through 1 kohm drained the switch charge, so the first-cut amplifier read -1.5 mV at vdd on that bench against +13.4 mV with floating lines. The bench now floats both lines, gives REF an eighth of a half and takes ISO and SAE from clire_sensegen.
+   Driving both lines through 1 kohm drained the switch charge, so the first-cut amplifier read -1.5 mV at vdd on that bench against +13.4 mV with floating lines. The bench then floated both lines, gave REF an eighth of a half and took ISO and SAE from clire_sensegen.
 
 A failed measure gave a passing figure
    A .meas that took the largest of three delays printed 1 when one delay failed, so the enable-to-Q row read as met. The delays are now taken in the post script.
@@ -165,7 +165,35 @@ Model hold run cut short by its stop time
    The model bench's hold deck printed its stop time with six significant digits, so a hold run of 1.67 ms stopped up to 10 ns early, before the last read's sample (1.62 V) or its wordline fall (1.98 V), and the bench failed once the retention moved past 1 ms. Every stop time of the model's decks is now printed with twelve digits, as their source times already were.
 
 Amplifier offset at the top of the range
-   At the vdd level the offset bench gives 10.0 mV at ff_hot and 7.0 mV at fs_hot against the 3 mV row. As the isolation switches open, eight of them dump charge onto each floating REF half, which rises three to four times as far as a bitline, and each REF input follows part of that rise until its switch is off. A pull-up of 1.68 um in place of 0.84 um in the local isolation buffer turns the switches off sooner and gave 9.0 mV at ff_hot, 6.0 mV at fs_hot and 2.7 mV at tt (3.9 mV at ff_hot on the fresh level), so it was not taken. The rows stay in the pending list.
+   At the vdd level the offset bench gave 10.0 mV at ff_hot and 7.0 mV at fs_hot against the 3 mV row. As the isolation switches open, eight of them dump charge onto each floating REF half, which rises three to four times as far as a bitline, and each REF input follows part of that rise until its switch is off. A pull-up of 1.68 um in place of 0.84 um in the local isolation buffer turns the switches off sooner and gave 9.0 mV at ff_hot, 6.0 mV at fs_hot and 2.7 mV at tt (3.9 mV at ff_hot on the fresh level), so it was not taken. The bench's own loads were the larger part of those figures (next entry).
+
+Offset bench on loads from before the develop loads
+   The offset bench loaded its one amplifier with an ideal 21 fF bitline and an eighth of a 63 fF half (7.9 fF), the cell bench's figures from before the develop loads, and its mismatch samples ran the fresh level alone. The charge that the isolation switches leave on the floating lines scales with the inverse of those loads, so the bench overstated the offset at vdd, which is the level of the search's calibration reads, and the latch offset sigma was not taken at that level. The bench now holds the eight amplifiers of REF_A, each on its own data line, and their eight isolation switches open together onto the floating half. Each line carries the kit devices that load a data line in the macro (the matching nfet, two VPP capacitors and the develop MIM capacitor), its sixteen read devices and its precharge device as drawn in the array, and the 8.19 fF of wiring that the array's extraction gives RBL0 to RBL7. The half carries its three develop capacitors, the 48 replica read devices and three precharge devices of R0BL as drawn, the 26.26 fF of extracted wiring of R0BL and the reference generator at code 8 in a calibration read. The share switch is held open, because both halves stand at one level in a calibration read. At tt a line holds 51.7 fF and the half 158.0 fF, against 51.7 fF and 156.3 fF in the lines bench on the extracted array.
+
+   The eight thresholds of one sample lie tens of millivolts apart, and one staircase of 1 mV steps wide enough for all of them would cost about three times a sample's budget of 1.5 CPU minutes. The bench therefore runs twice. The first run steps every line together from -68 to +68 mV in 8 mV steps after the +100 mV check, at a step ceiling of 50 ps and a charge tolerance of 1e-16 C. From its decisions each line of the second run gets its own staircase of sixteen 1 mV steps, starting 12 mV below the first coarse step that its amplifier latched as 0, after the checks at +100, -5 and +5 mV. The offset comes from the second run and the resolution from the decisions of both. A slot takes 4 ns in place of 5 ns, so the lines are driven for 1 ns instead of 2 ns before they float, and the drive of REF is eight times that of a line. The lines then drift before isolation by an amount that follows the last decision, up to 0.4 mV apart between steps of the coarse run at the cold corners, so each step is checked to a quarter of its size. A mismatch sample runs the fresh and calibration levels.
+
+   Figures of amplifier 0 (schematic, offset bench, ``signoff sim signoff/clire.toml offset`` at each corner with no mismatch, before at commit dbe2b54 and after at commit 3ac19fd). The eight amplifiers of one run agree exactly at every corner.
+
+   =======  ======  ==========  ============  ==========  ============  =============
+   corner   bench   vdd (mV)    fresh (mV)    1.2 V (mV)  input (fF)    SAE to Q (ns)
+   =======  ======  ==========  ============  ==========  ============  =============
+   tt       before  3.74        0.68          -0.38       2.83          none
+   tt       after   0.98        -0.05         -0.04       2.83          0.61
+   ss_cold  before  1.94        0.82          1.79        2.93          0.95
+   ss_cold  after   0.37        1.24          1.17        2.93          0.94
+   ff_hot   before  10.02       3.95          0.89        2.76          none
+   ff_hot   after   3.15        1.13          0.16        2.76          0.58
+   sf_cold  before  1.28        0.16          0.08        2.87          0.89
+   sf_cold  after   0.59        0.45          0.36        2.87          0.87
+   fs_hot   before  7.03        1.92          0.90        2.84          none
+   fs_hot   after   2.36        0.33          0.33        2.84          0.69
+   =======  ======  ==========  ============  ==========  ============  =============
+
+   Every step 5 mV or more from the offset latched the right way at every level and corner, before and after. Where the table gives no SAE to Q delay, the -5 or +5 mV check at vdd latched the same way as the check before it. At ff_hot the offset at vdd still misses the 3 mV row by 0.15 mV. In a copy of the bench with that level alone and 0.1 mV steps, the decisions near the threshold alternated between 1 and 0 over about 2 mV, so each decision depends on the one before it, and the middle of that band moved from 3.4 to 3.0 mV when the step ceiling went from 10 ps to 5 ps. The figure therefore carries about 0.4 mV of integration error.
+
+   Over the 30 sign-off samples at tt (``signoff sim signoff/clire.toml offset --corner tt --samples 30``, commit 3ac19fd), every one of the 240 amplifiers was found at both levels. The offset of amplifier 0 has a sigma of 14.68 mV at the fresh level and 18.26 mV at the calibration level. Sample 30 alone puts amplifier 0 at 46.96 and 62.03 mV, and without it the sigmas are 12.0 and 14.5 mV. The clean-clone CI run with the old bench gave 10.25 mV at the fresh level. Within one sample the eight amplifiers spread with a sigma of 8.2 to 24.2 mV at the calibration level (14.6 mV on average, and 19.4 mV at most without sample 30) and 6.3 to 18.6 mV at the fresh level. The mean of a sample's eight, which stands for the centre that the search's majority follows, averages +1.50 mV at the calibration level with a sigma of 4.17 mV over the samples (-7.81 to +7.86 mV), and +0.47 mV with a sigma of 3.24 mV at the fresh level. Pooled over the 240 amplifiers the sigma is 14.6 mV at the calibration level and 11.7 mV at the fresh level. This agrees with the spread of 12 to 20 mV a sample and the centre's sigma of 4.0 mV that the row-0 reads of the macro gave.
+
+   A corner run now takes 1.74 to 1.82 CPU minutes and a sample 1.26 to 1.43 CPU minutes (ngspice's analysis time, both runs together, three runs at once beside other jobs), against 0.73 to 0.81 CPU minutes for a corner run of the old bench on the same machine.
 
 Trim sweep reads scatter at xtrtol 3 (open)
    In the trim bench at tt (``make plots-trim``) the read of row 5 at the searched code 8 gave a reference error of +17.5 mV and the sweep's forced read at code 8 +3.8 mV, and the sweep's steps were uneven (codes 9 and 10 both +19 mV). A copy of the bench that read every forced code twice in a row (outside CI) gave pairs such as -16.5 and -25.7 mV at code 4, -0.4 and -7.1 mV at code 6 and 8.7 and 4.3 mV at code 8, so reads at one held code scatter by up to 9 mV. That is the size of the integration error that xtrtol 3 left on the reference bench, where the trim bench still runs, so the sweep's best code and the searched error carry that uncertainty. In the reference bench at tt with no mismatch (XSPICE default tolerance), the read after the write of row 5 and the read after it gave 7.9 and 8.7 mV. The one-code bias of the reference row is not explained by these runs.
