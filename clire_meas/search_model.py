@@ -554,7 +554,7 @@ def format_record(summaries, terms, notes, meta, comparison=None):
         f"These figures come from the behavioural model, not from transistors. The control logic "
         f"``rtl/clire_ctrl.sv`` and the candidate detectors of ``model/clire_search_tb.sv`` ran against the "
         f"behavioural core in Icarus over {samples} samples at each corner, drawn with seed {meta['seed']} from "
-        f"the terms of ``records/search_terms.toml``, every detector on the same draws. The run was "
+        f"the terms of ``{meta['terms']}``, every detector on the same draws. The run was "
         f"``{meta['command']}`` and took {meta['cpu_s']:.0f} CPU seconds. The candidates other than the present "
         f"detector are behavioural models of detectors, not product logic. The behavioural copy of the present "
         f"detector agreed with the control logic in every sample.",
@@ -626,6 +626,15 @@ def format_record(summaries, terms, notes, meta, comparison=None):
     return "\n".join(lines)
 
 
+def relative(path):
+    """A path as the record names it, from the project's root where it lies inside it."""
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
 def run_command(args):
     started = time.process_time()
     terms, notes = read_terms(args.terms)
@@ -640,8 +649,9 @@ def run_command(args):
         comparison = table, {"path": args.transistor, "note": note}
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = time.process_time() - started + children.ru_utime + children.ru_stime
-    meta = {"seed": args.seed, "cpu_s": cpu,
-            "command": f"python3 -m clire_meas.search_model run --samples {args.samples}"}
+    terms_name = relative(args.terms)
+    meta = {"seed": args.seed, "cpu_s": cpu, "terms": terms_name,
+            "command": f"python3 -m clire_meas.search_model run --samples {args.samples} --terms {terms_name}"}
     Path(args.record).write_text(format_record(summaries, terms, notes, meta, comparison))
     write_csv(args.csv, summaries)
     for entry in summaries:

@@ -204,12 +204,12 @@ The landed macro was reviewed with the trim bench's waveforms at tt, on nominal 
      - serious
      - The trim bench's sweep carried several mV of integration error, so the best code that trim_code compares with moved with the tolerance.
      - The trim bench runs on the slice with the extracted wiring at the XSPICE default tolerance, a relative tolerance of 1e-4 and no device bypass, and reads codes 7 and 8 again after the sweep.
-     - Project row trim_dnl (every step between codes 4 and 12 within half a mean step of the mean step) at every corner, and the convergence record in the design failures. Closed: DNL_PLACEHOLDER.
+     - Project row trim_dnl (every step between codes 4 and 12 within half a mean step of the mean step) at every corner, and the convergence record in the design failures. Closed: the DNL is 0.017 (ff_hot) to 0.060 LSB (fs_hot), and codes 7 and 8 read again agree with their first reads within 0.45 mV at every corner (``signoff sim signoff/clire.toml trim`` at each corner). The converged sweep moves the best code at ff_hot to 6, two codes from the searched 8, so trim_code is now missed there (see SR1).
    * - RR1
      - serious
      - The offset bench loaded each amplifier with values from before the develop loads, and its mismatch samples ran the fresh level alone.
      - The offset bench holds the eight amplifiers of one REF half with the macro's loads and samples the calibration level too.
-     - Offset bench at every corner and over 30 samples (rows sense_offset_vdd, sense_offset_fresh, sense_offset_low, latch_offset_sigma, and the printed latch_offset_cal_sigma). RR1_PLACEHOLDER
+     - Offset bench at every corner and over 30 samples (rows sense_offset_vdd, sense_offset_fresh, sense_offset_low, latch_offset_sigma, and the printed latch_offset_cal_sigma). Closed for the bench: amplifier 0's offset at vdd is 0.37 to 3.15 mV (ff_hot), against 1.3 to 10.0 mV on the former loads, so sense_offset_vdd is missed by 0.15 mV at ff_hot, inside the bench's integration error, and sense_offset_fresh is met at every corner (at most 1.24 mV). Over 30 samples at tt the latch offset sigma is 14.7 mV at the fresh level and 18.3 mV at the calibration level (12.0 and 14.5 mV without sample 30, whose amplifier 0 lies at 62 mV), and the eight amplifiers of one half spread by 8.2 to 24.2 mV with their mean at +1.5 mV on average and a sigma of 4.2 mV over the samples (``signoff sim signoff/clire.toml offset``, schematic).
    * - RR2
      - serious
      - The figures that the repair is sized on carried about 3 mV of method error.

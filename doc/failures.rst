@@ -224,7 +224,7 @@ Per-read records of the present search (SR1 to SR4)
    tt        8         7          -0.5, +7.0      +9.4, +7.1      7.9 to 9.0       -6.0 mV            -7.3 mV
    ss_cold   8         8          -4.3, +3.1      +4.7, +3.3      5.2 to 6.1       -5.9 mV            -7.6 mV
    ff_hot    8         6          +4.5, +11.6     +13.9, +11.8    9.2 to 10.8      -2.0 mV            -9.3 mV
-   sf_cold   SF_ROW
+   sf_cold   8         7          +0.2, +7.3      +7.9, +7.3      9.5 to 10.5      -6.5 mV            -9.9 mV
    fs_hot    8         7          -1.6, +5.1      +6.2, +5.1      4.1 to 4.8       -3.2 mV            -7.0 mV
    ========  ========  =========  ==============  ==============  ===============  =================  ===========
 

@@ -8,6 +8,10 @@ search-model: doc/search/mismatch_inferred.csv
 	$(PYTHON) -m clire_meas.search_model run --samples $(SEARCH_SAMPLES) --jobs $(SEARCH_JOBS) \
 	    --transistor $(SEARCH_TRANSISTOR) --work $(BUILD)/search_model \
 	    --record doc/search_model.rst --csv doc/search/search_model.csv
+	# the same draws on the terms measured at the reference bench's own tolerance, against its 30 samples
+	$(PYTHON) -m clire_meas.search_model run --samples $(SEARCH_SAMPLES) --jobs $(SEARCH_JOBS) \
+	    --terms records/search_terms_bench.toml --transistor $(SEARCH_TRANSISTOR) --work $(BUILD)/search_model_bench \
+	    --record doc/search_model_bench.rst --csv doc/search/search_model_bench.csv
 
 # the mismatch record prints no searched code, so the code distance is inferred from its clusters
 doc/search/mismatch_inferred.csv: doc/mismatch/reference.csv records/search_terms.toml clire_meas/search_model.py
