@@ -62,9 +62,9 @@ A read raises RWL of the row and TWL of the timing column together. Three timing
 
 The datasheet (`doc/datasheet.rst`) is the reference for integration: pins, timing, the start-up trim, operating conditions, a table of every row generated from a sign-off run by `scripts/datasheet_table.py`, and plots drawn by `make plots`.
 
-Each figure names the run that made it, either `signoff sim` of one bench on `signoff/clire.toml` at the corner given or `signoff run` in `.ci/run`, with the kit's fixed mismatch seeds where samples are named. Macro benches (pattern, retention, read access, trim, power) simulate the extracted array with schematic periphery. The reference bench runs a schematic slice of the macro (rows 0, 1 and 5 as cells, the other rows standing in by their idle devices, and every port net carrying the wiring that Magic extracts from the drawn array), and the cell bench the same slice. The block benches (offset, reference generator) are schematics, the lines bench holds the extracted array, and the array's own configuration is judged on its extracted layout. `signoff run` in `.ci/run` runs the same benches at the same corners and seeds.
+Each figure names the run that made it, either `signoff sim` of one bench on `signoff/clire.toml` at the corner given or `signoff run` in `.ci/run`, with the kit's fixed mismatch seeds where samples are named. Macro benches (pattern, retention, read access, power) simulate the extracted array with schematic periphery. The reference and trim benches run a schematic slice of the macro (rows 0, 1 and 5 as cells, the other rows standing in by their idle devices, and every port net carrying the wiring that Magic extracts from the drawn array), and the cell bench the same slice. The block benches (offset, reference generator) are schematics, the lines bench holds the extracted array, and the array's own configuration is judged on its extracted layout. `signoff run` in `.ci/run` runs the same benches at the same corners and seeds.
 
-Every figure below is from the clean-clone `.ci/run` of commit a22a02b (`signoff run signoff/clire.toml` and `signoff/clire_array.toml`), unless a row names another run.
+Every figure below is from the clean-clone `.ci/run` of commit a22a02b (`signoff run signoff/clire.toml` and `signoff/clire_array.toml`), unless a row names another run. The rows of the trim, reference and offset benches are from `signoff sim` of each bench on the present design (the trim and offset benches at every corner with no mismatch, the reference and offset benches over their 30 samples at tt), because those benches changed since.
 
 Rows of the specification:
 
@@ -76,11 +76,11 @@ Rows of the specification:
 | retention_bits | 16 bits | 16 at both supplies | ff_hot | same | yes |
 | retention_margin_20us (stretch) | at least 50 mV | 154.7 mV (1.62 V), 190.6 mV (1.98 V) | ff_hot | same | yes |
 | read_access | at most 6 ns (4 ns stretch) | 5.85 ns | ss_cold | extracted array, read access bench | yes (stretch no) |
-| reference_error | at most 15 mV in 30 samples | 0.27 to 25.6 mV, 3 samples above 15 mV | tt | schematic slice with the extracted wiring, reference bench | no |
-| reference_error_untrimmed (printed) | none | 5.61 to 9.87 mV | tt | same | |
-| latch_offset_sigma (printed) | none | 10.25 mV | tt | schematic, offset bench over 30 samples | |
-| trim_settle | at most 64 cycles | 12 (fs_hot) to 15 cycles | every corner | extracted array, trim bench | yes |
-| trim_code | at most 1 code | 0 (fs_hot), 1 (tt, ss_cold, ff_hot, sf_cold) | every corner | same | yes |
+| reference_error | at most 15 mV in 30 samples | 0.32 to 25.6 mV, 3 samples above 15 mV | tt | schematic slice with the extracted wiring, reference bench | no |
+| reference_error_untrimmed (printed) | none | 5.12 to 10.80 mV | tt | same | |
+| latch_offset_sigma (printed) | none | 14.68 mV (12.0 mV without sample 30) | tt | schematic, offset bench with the macro's loads over 30 samples | |
+| trim_settle | at most 64 cycles | 15 cycles | every corner | schematic slice with the extracted wiring, trim bench | yes |
+| trim_code | at most 1 code | 0 (ss_cold), 1 (tt, sf_cold, fs_hot), 2 (ff_hot) | every corner | same | no (ff_hot) |
 | power | at most 0.6 mW | 0.197 mW | tt | extracted array, power bench, control logic in Icarus | yes |
 | model_retention | at most 20% | 5.4% (1.62 V), 3.1% (1.98 V) | ff_hot | model against a schematic hold run with the extracted wiring, model bench | yes |
 | logic_bench | 0 failures | 0 in 65 runs | tt | behavioural model, parameters from block simulations, logic bench | yes |
@@ -94,8 +94,9 @@ The project's own rows, which hold the budgets of the design reviews:
 |---|---|---|---|---|---|
 | develop_swing_low, develop_swing_high | 250 to 400 mV | 189.5 (fs_hot) and 197.6 (ss_cold) to 430.0 mV (ff_hot) | every corner | extracted array, pattern bench | no |
 | read_access_bits (0x0001, 0xFFFE among six words) | 96 bits | 96 | ss_cold, ff_hot | extracted array, read access bench | yes |
-| halves_apart, REF_A minus REF_B at isolation | within 2 mV | -0.04 to +0.09 mV | every corner | extracted array, trim bench | yes |
-| trim_step | 6 to 10 mV | 6.14 (fs_hot) to 7.97 mV (tt) | every corner | same | yes |
+| halves_apart, REF_A minus REF_B at isolation | within 2 mV | -0.00 to +0.07 mV | every corner | schematic slice with the extracted wiring, trim bench | yes |
+| trim_step | 6 to 10 mV | 6.30 (fs_hot) to 7.48 mV (tt) | every corner | same | yes |
+| trim_dnl, steps between codes 4 and 12 against the mean step | at most 0.5 LSB | 0.017 (ff_hot) to 0.060 LSB (fs_hot) | every corner | same | yes |
 | write_pulse_end | at least 1 ns | 2.56 ns (ss_cold) to 5.75 ns (ff_hot) | every corner | extracted array, pattern bench | yes |
 | write_bitline_hold | at least 0 ns | 0.48 ns (ff_hot) to 0.75 ns (sf_cold) | every corner | same | yes |
 | retention_writes, 10 us with a write of another row in every cycle | at least 50 mV | 89.9 mV (1.62 V), 200.1 mV (1.98 V) | ff_hot | schematic slice with the extracted wiring, retention bench with writes | yes |
@@ -108,10 +109,13 @@ The project's own rows, which hold the budgets of the design reviews:
 | refgen_half_step | 0.4 to 0.6 | 0.499 to 0.501 | every corner | same | yes |
 | refgen_share_spread | at most 1.5 mV | 0.34 to 0.67 mV | every corner | same | yes |
 | refgen_settle, 0.7 ns after the share | at most 1 mV | 0.003 mV or less | every corner | same | yes |
-| sense_offset_vdd, _fresh, _low | within 3 mV | vdd 1.3 to 10.0 mV (ff_hot), fresh 0.2 to 4.0 mV (ff_hot), 1.2 V -0.4 to 1.8 mV | every corner | schematic, offset bench | no (vdd, fresh) |
+| sense_offset_vdd, _fresh, _low | within 3 mV | vdd 0.37 to 3.15 mV (ff_hot), fresh -0.05 to 1.24 mV, 1.2 V -0.04 to 1.17 mV | every corner | schematic, offset bench with the eight amplifiers of one half on the macro's loads | no (vdd) |
 | sense_resolution at the three levels | 5 mV resolved | every corner | every corner | same | yes |
 | sense_input_cap | at most 3 fF | 2.83 fF | tt | same | yes |
-| sense_enable_to_q | at most 1 ns | 0.95 ns | ss_cold | same | yes |
+| sense_enable_to_q | at most 1 ns | 0.94 ns | ss_cold | same | yes |
+| latch_offset_sigma_cal (printed), at the calibration level | none | 18.26 mV (14.5 mV without sample 30) | tt | same, 30 samples | |
+| sense_cal_centre (stretch), sigma of each sample's mean of eight at the calibration level | at most 4 mV | 4.17 mV | tt | same, 30 samples | no |
+| sense_cal_spread (printed), sigma of the eight of one sample at the calibration level | none | 8.2 to 24.2 mV | tt | same, 30 samples | |
 | model_retention_time | at least 10 us | 835 us (1.62 V), 1489 us (1.98 V) | ff_hot | model, parameters from block simulations, model bench | yes |
 
 The four planted faults are caught in the same run: the half step reset to VSS (refgen_half_step), the trim register loaded from the search state (logic_bench), the cell's write device drawn as the kit's native device (model_retention_time) and an open on the replica-0 read bitline of the layout (LVS of `signoff/clire_array.toml`).
@@ -185,7 +189,7 @@ ngspice prints its analysis time and peak size at the end of every run (`rusage`
 | refgen | 5 corners | 0.15 (its own runs) | small |
 | array (clire_array.toml) | 2 supplies, with DRC and LVS | about 0.6 | small |
 
-The pattern, read access and power benches run with device bypass, xtrtol 3 and reltol 2e-3, the trim and retention benches with bypass and xtrtol 3, and the reference bench with bypass at the XSPICE default of xtrtol 1, because its figure sits on the isolation kick (the comparisons behind these settings are in the design failures). The power bench starts at the forced reset code, the search takes three cycles a bit, and a mismatch sample of the offset bench runs the fresh level alone.
+The pattern, read access and power benches run with device bypass, xtrtol 3 and reltol 2e-3, the retention bench with bypass and xtrtol 3, and the reference bench with bypass at the XSPICE default of xtrtol 1, because its figure sits on the isolation kick. The trim bench runs at xtrtol 1 and a relative tolerance of 1e-4 without bypass, where trapezoidal and Gear integration agree within 0.2 mV on its sweep and calibration reads, and its transient operating point is held to 100 ns (the comparisons behind these settings are in the design failures). The power bench starts at the forced reset code, the search takes three cycles a bit, and a mismatch sample of the offset bench runs the fresh and calibration levels on eight amplifiers.
 
 The whole `.ci/run` on a clean clone, with ../shared beside it and an empty HOME, took 34 min 32 s of wall time and 225 CPU minutes (222.3 user and 2.8 system) on this 8-core machine, against 212 CPU minutes for the same figures at commit a22a02b. No bench run is above 12 CPU minutes, but the whole misses the plan's 180 CPU minutes, and the 30 samples of the reference bench take over a third of it. A 2-core machine would need about 113 minutes of CPU on each core, inside CI's 120 minutes with little to spare. A macro run holds about 2.05 GB, so a machine with 24 GB must not run more than about nine at once.
 
@@ -226,8 +230,9 @@ python3 -m pip install -r requirements.txt && make check
 
 `make` netlists the xschem leaf cells into `build/xschem`, draws the array layout into `build/layout` with Magic, types the array netlist from `scripts/gen_array.py` into `spice/clire_array.spice` (generated, committed beside its script), the three-row slice of the reference and cell benches from the same script and the slice of the retention bench with writes from `scripts/gen_writes_slice.py` into `build/spice`, compiles the control logic for d_cosim into `build/logic`, and writes the bench stimuli into `build/stim`. `make check` runs pytest on the measurement scripts, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs what these use and runs `make check`.
 
-Four records are too long for CI and are make targets. `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges (`crossings/`), and its results are in `doc/crossings.rst`. `make mismatch` runs the reference and offset benches over 200 fixed-seed samples at tt and writes their figures to `doc/mismatch/` with `scripts/mismatch.py` and their histograms to `doc/plots/mismatch.png` with `scripts/plots.py`. It was run once, on the design of the clean-clone CI run (commit a22a02b, whose reference and offset benches are unchanged since), with seven runs at once for 78 minutes. The reference error after the trim came out at 0.07 to 26.5 mV with 23 of 200 samples above 15 mV, and at the reset code at 4.1 to 10.8 mV. The latch offset sigma was 11.1 mV.
+Several records are too long for CI and are make targets. `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges (`crossings/`), and its results are in `doc/crossings.rst`. `make mismatch` runs the reference and offset benches over 200 fixed-seed samples at tt and writes their figures to `doc/mismatch/` with `scripts/mismatch.py` and their histograms to `doc/plots/mismatch.png` with `scripts/plots.py`. It was run once, on the design of the clean-clone CI run of commit a22a02b, with seven runs at once for 78 minutes. The offset bench has since moved to the eight amplifiers of one half on the macro's loads and the reference bench reads a second time at the searched code, so the record is of the former benches and has not been repeated. The reference error after the trim came out at 0.07 to 26.5 mV with 23 of 200 samples above 15 mV, and at the reset code at 4.1 to 10.8 mV. The latch offset sigma was 11.1 mV.
 `make model-records` runs the behavioural model alone, with its parameters from block runs at each point, over temperature at both supplies and over the trim span (`records/model.toml`), and writes `doc/model_records.rst`.
+`make convergence` runs the trim bench at tt and ff_hot under other integration settings (`records/convergence.toml`), and the reference bench once at the trim bench's tolerance. `make search-records` runs the reference bench's 30 samples and writes the per-sample records of the search to `doc/search/transistor_samples.csv` with `scripts/search_records.py`.
 `make search-model` runs the start-up search of `rtl/clire_ctrl.sv` and candidate detectors against the behavioural model in Icarus over 1000 fixed-seed samples at each corner, with the terms of `records/search_terms.toml`, and writes `doc/search_model.rst` and `doc/search/`, as the behavioural model's manual describes in its section "Model of the start-up search".
 
 ## Layout of the repository
