@@ -226,7 +226,7 @@ Every plot is written by ``scripts/plots.py`` and repeated with ``make plots``, 
 
 .. figure:: plots/trim.png
 
-   Reference error against the trim code at tt (the former trim testbench on the extracted array at xtrtol 3, ``make plots-trim`` before the testbench moved to the slice at a relative tolerance of 1e-4; the plot has not been redrawn). Each point is a read of row 5 at a forced code, and the square is the read at the searched code. The searched read sits 13.7 mV above the sweep's read at the same code. The trim testbench runs at xtrtol 3, and two reads at one held code scatter by up to 9 mV in it (see the design failures), so each point carries that uncertainty.
+   Reference error against the trim code at tt (trim testbench on the schematic slice with the extracted wiring at a relative tolerance of 1e-4, ``signoff sim signoff/clire.toml trim --corner tt --samples 0``, drawn by ``scripts/plots.py trim``). Each point is a read of row 5 at a forced code. The square is the first read after the write at the searched code and the triangle the read after it, 9.35 and 7.14 mV. The search lands on code 8 where code 7 is best (-0.51 mV), because its calibration reads sit about 8 mV below a normal read (see the design failures).
 
 .. figure:: plots/array.png
 

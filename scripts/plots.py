@@ -108,8 +108,9 @@ def trim_plot(folder, out, corner_name="tt"):
     record = waves.load(Path(folder) / "spec" / "trim" / corner_name / "trim.dat")
     schedule = stimulus.trim()
     errors = trim.sweep(record, schedule, vdd)
-    searched = trim.searched_read(record, schedule, vdd)
-    code = trim.code_at(record, searched["sae"], vdd)
+    searched = trim.tagged_read(record, schedule, "searched", vdd)
+    later = trim.tagged_read(record, schedule, "held", vdd)
+    code = reads.code_at(record, searched["sae"], vdd)
     best = trim.best_code(errors)
     codes = sorted(errors)
 
@@ -119,7 +120,9 @@ def trim_plot(folder, out, corner_name="tt"):
     axis.plot([best], [errors[best]], "o", markersize=10, markerfacecolor="none", markeredgecolor="C2",
               label=f"best of the sweep (code {best})")
     axis.plot([code], [reads.reference_error_mv(record, searched)], "C3s", markersize=6,
-              label=f"searched code {code}, searched read")
+              label=f"searched code {code}, first read after the write")
+    axis.plot([code], [reads.reference_error_mv(record, later)], "C1^", markersize=6,
+              label=f"searched code {code}, the read after it")
     for level in (-REFERENCE_LIMIT_MV, REFERENCE_LIMIT_MV):
         axis.axhline(level, color="0.5", linestyle="--", linewidth=0.8)
     axis.axhline(0, color="0.7", linewidth=0.6)
@@ -130,7 +133,7 @@ def trim_plot(folder, out, corner_name="tt"):
     axis.legend(loc="upper left", frameon=False)
     axis.set_title(f"trim sweep, {corner_name} ({vdd} V, {temp} C), row {stimulus.ROW}, "
                    f"dashed lines at the specification's {REFERENCE_LIMIT_MV} mV\n"
-                   f"extracted array, schematic periphery: signoff sim trim --corner {corner_name} --samples 0")
+                   f"schematic slice with the extracted wiring: signoff sim trim --corner {corner_name} --samples 0")
     figure.tight_layout()
     return save(figure, out)
 
