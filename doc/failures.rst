@@ -230,6 +230,8 @@ Per-read records of the present search (SR1 to SR4)
 
    The judged read is the first normal read after the write of row 5 and the later one the read after it at the same code. d is given in reference error at the later row-0 reads, against a half step of about 3.7 mV. In the first calibration read the data lines sit 3.8 to 5.9 mV above the halves at the share (0.7 to 2.2 mV in later reads), so the amplifiers see REF about 5 mV lower there than a later read at the same code would show. The amplifiers' mean input at the later row-0 reads is accordingly 0.7 to 2.2 mV below e_cal, and the lines of a row-1 read sit 7 to 9 mV below the halves. The cause of the one-code bias is therefore d, the calibration read's distance from a normal read, at two to three times the half step, which rounds the search at about 10 mV of e_norm at tt in place of 3.7 mV. At ff_hot that lands the search two codes from the converged sweep's best.
 
+   On three fixed-seed samples at tt (``signoff sim records/search.toml trim --corner tt --samples 3``, converged trim bench) the search took 9, 8 and 7 where the sweep's best was 7 in each, so the first sample lands two codes high, with the judged reads at +18.7, +11.8 and +3.3 mV and the reads after them at +16.0, +9.6 and +1.9 mV. The row-0 votes at code 8 were 5, 8 and 7 of 16 and the row-1 votes 7, 4 and 11, with the row-1 lines at -12.6, +28.1 and -26.6 mV from the halves, so in the second and third samples the row-1 reads, which follow the cells, swung the decision of the first bit. d at the later row-0 reads was 8.0 to 10.4 mV, the sweep's DNL 0.016 to 0.036 LSB, and codes 7 and 8 read again within 0.22 mV of their first reads.
+
    Over the 30 samples of the reference bench at tt (``signoff sim signoff/clire.toml reference --corner tt --samples 30``, slice, the bench's own tolerance), the searched code lay one above its best code in 14, on it in 11, two above in 2, three above in 1 and one below in 2, where the best code is estimated from the reset-code read and a step of 7.44 mV. The reference error after the trim was 0.32 to 25.59 mV, above 15 mV in 3. Each sample's votes at row 0 were fitted with a normal threshold of one centre and one spread through each amplifier's bounds: the centre, in terms of the amplifiers' inputs, is +1.3 mV on average with a sigma of 4.2 mV over the samples, and the spread 9.0 to 30.0 mV (15.7 mV on average). The row-1 lines sit -7.8 mV from the halves on average with a sigma of 17.7 mV over samples, and the lines of one sample spread by 34.5 mV (sigma), so the row-1 votes follow the cells, not the reference. The judged read errs 1.5 mV above the later read on average (sigma 0.9 mV). The same deck at tt at the trim bench's tolerance gives 9.35, 7.14 and 7.10 mV for the judged, later and reset-code reads against 7.94, 8.40 and 5.90 mV at the bench's own tolerance, so the reference bench's figures carry up to 2 mV of method error. The records are in ``doc/search/transistor_samples.csv``, written by ``scripts/search_records.py``.
 
 Benches could judge a row that was never written (RR5)
