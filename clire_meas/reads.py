@@ -32,6 +32,15 @@ def events(record, schedule, cycle, row, vdd):
     return found
 
 
+def tagged_read(record, schedule, tag, vdd):
+    """Events of the one read tagged tag in the schedule."""
+    found = schedule.index(tag)
+    if len(found) != 1 or schedule.cycles[found[0]].op != "read":
+        raise waves.WaveError(f"the schedule has no single read tagged {tag}")
+    cycle = found[0]
+    return events(record, schedule, cycle, schedule.cycles[cycle].addr, vdd)
+
+
 def level(record, name, when):
     return waves.value_at(waves.signal(record, "time"), waves.signal(record, name), when)
 
@@ -176,13 +185,8 @@ def calibration_record(record, schedule, vdd):
 
 def calibration_figures(reads_found):
     """Figures cal1_... calN_... of the calibration reads, numbered in the order of the search."""
-    figures = {}
-    for number, read in enumerate(reads_found, start=1):
-        for name in ("row", "code", "votes"):
-            figures[f"cal{number}_{name}"] = read[name]
-        for name in ("error_mv", "input_mean_mv", "input_sigma_mv", "line_mean_mv"):
-            figures[f"cal{number}_{name}"] = read[name]
-    return figures
+    names = ("row", "code", "votes", "error_mv", "input_mean_mv", "input_sigma_mv", "line_mean_mv")
+    return {f"cal{number}_{name}": read[name] for number, read in enumerate(reads_found, start=1) for name in names}
 
 
 def write_calibration_csv(path, reads_found):

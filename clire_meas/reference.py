@@ -11,12 +11,8 @@ def figures(record, schedule, vdd, folder=None):
     reads.require_ready(record, schedule, vdd)
     found, codes = {}, {}
     for tag in TAGS:
-        cycles = [read for read in schedule.reads() if schedule.cycles[read[0]].tag == tag]
-        if len(cycles) != 1:
-            raise waves.WaveError(f"the schedule has {len(cycles)} reads tagged {tag}")
-        cycle, row, word = cycles[0]
-        times = reads.events(record, schedule, cycle, row, vdd)
-        reads.require_word(record, times, vdd, word, f"the {tag} read")
+        times = reads.tagged_read(record, schedule, tag, vdd)
+        reads.require_word(record, times, vdd, stimulus.WORD, f"the {tag} read")
         error = reads.reference_error_mv(record, times)
         codes[tag] = reads.code_at(record, times["sae"], vdd)
         found[f"{tag}_error_mv"] = abs(error)

@@ -159,7 +159,7 @@ def read_access():
 
 
 def reference():
-    """The search, a word written, then one read at the searched code and one forced to the reset code."""
+    """The search, a word written, two reads at the searched code, then one forced to the reset code."""
     cycles = startup()
     cycles += [Cycle("write", ROW, WORD), Cycle("read", ROW, tag="trimmed"), Cycle("read", ROW, tag="later")]
     cycles += [Cycle("read", ROW, force=True, code=8, tag="untrimmed"), Cycle()]

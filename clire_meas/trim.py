@@ -8,18 +8,9 @@ from . import post, reads, stimulus, waves
 DNL_CODES = (4, 12)
 
 
-def tagged_read(record, schedule, tag, vdd):
-    """Times and address of the one read tagged tag."""
-    found = schedule.index(tag)
-    if len(found) != 1 or schedule.cycles[found[0]].op != "read":
-        raise waves.WaveError(f"the schedule has no single read tagged {tag}")
-    cycle = found[0]
-    return reads.events(record, schedule, cycle, schedule.cycles[cycle].addr, vdd)
-
-
 def forced_error(record, schedule, tag, code, vdd):
     """Reference error of the forced read tagged tag, which must show code on TC and read the written word."""
-    times = tagged_read(record, schedule, tag, vdd)
+    times = reads.tagged_read(record, schedule, tag, vdd)
     shown = reads.code_at(record, times["sae"], vdd)
     if shown != code:
         raise waves.WaveError(f"trim_code shows {shown} in the read forced to code {code}")
@@ -56,8 +47,8 @@ def settle_cycles(record, schedule, before, vdd):
 
 def figures(record, schedule, vdd, folder=None):
     reads.require_ready(record, schedule, vdd)
-    times = tagged_read(record, schedule, "searched", vdd)
-    held = tagged_read(record, schedule, "held", vdd)
+    times = reads.tagged_read(record, schedule, "searched", vdd)
+    held = reads.tagged_read(record, schedule, "held", vdd)
     code = reads.code_at(record, times["sae"], vdd)
     if reads.code_at(record, held["sae"], vdd) != code:
         raise waves.WaveError("the code moved between the two reads at the searched code")

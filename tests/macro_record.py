@@ -84,3 +84,12 @@ def add_latch(record, bit=15, delay=0.3e-9):
 # the search of the control logic: a read of row 0 and one of row 1 for each bit, READY at the 15th edge
 SEARCH = {4: 0, 5: 1, 7: 0, 8: 1, 10: 0, 11: 1, 13: 0, 14: 1}
 READY_CYCLE = 16
+
+
+def flip_bit(record, schedule, tag, bit):
+    """Invert DOUT bit from the latch of the read tagged tag to the next rising edge."""
+    cycle = schedule.index(tag)[0]
+    time = record["time"]
+    inside = (time > schedule.rises[cycle] + 13e-9) & (time < schedule.rises[cycle + 1])
+    record[f"dout{bit}"][inside] = VDD - record[f"dout{bit}"][inside]
+    return record

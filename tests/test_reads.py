@@ -115,10 +115,7 @@ def test_reference_prints_the_searched_code_and_both_reads():
 def test_reference_fails_on_a_wrong_judged_word():
     schedule = stimulus.reference()
     record = reference_record(schedule, levels_for(stimulus.WORD))
-    cycle = schedule.index("trimmed")[0]
-    time = record["time"]
-    inside = (time > schedule.rises[cycle] + 13e-9) & (time < schedule.rises[cycle + 1])
-    record["dout3"][inside] = VDD - record["dout3"][inside]
+    macro_record.flip_bit(record, schedule, "trimmed", 3)
     with pytest.raises(waves.WaveError):
         reference.figures(record, schedule, VDD)
 

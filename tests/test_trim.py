@@ -100,37 +100,32 @@ def test_negative_step_is_signed():
     assert trim.figures(make(schedule, step=-7.5), schedule, VDD)["step_mv"] == pytest.approx(-7.5, abs=0.05)
 
 
-def test_code_pins_missing_fail():
-    schedule = stimulus.trim()
-    record = make(schedule)
+def spoil_code_pin(record, schedule):
     del record["tc2"]
-    with pytest.raises(waves.WaveError):
-        trim.figures(record, schedule, VDD)
 
 
-def test_forced_code_not_shown_fails():
-    schedule = stimulus.trim()
-    record = make(schedule)
+def spoil_forced_code(record, schedule):
     record["tc3"][:] = 0
-    with pytest.raises(waves.WaveError):
-        trim.figures(record, schedule, VDD)
 
 
-def test_ready_low_at_the_first_access_fails():
-    schedule = stimulus.trim()
-    record = make(schedule)
+def spoil_ready(record, schedule):
     record["ready"][:] = 0
-    with pytest.raises(waves.WaveError):
-        trim.figures(record, schedule, VDD)
 
 
-def test_wrong_searched_word_fails():
+def spoil_searched_word(record, schedule):
+    macro_record.flip_bit(record, schedule, "searched", 0)
+
+
+def spoil_forced_word(record, schedule):
+    macro_record.flip_bit(record, schedule, "code9", 12)
+
+
+@pytest.mark.parametrize("spoil", [spoil_code_pin, spoil_forced_code, spoil_ready, spoil_searched_word,
+                                   spoil_forced_word])
+def test_spoiled_record_fails(spoil):
     schedule = stimulus.trim()
     record = make(schedule)
-    cycle = schedule.index("searched")[0]
-    time = record["time"]
-    inside = (time > schedule.rises[cycle] + 13e-9) & (time < schedule.rises[cycle + 1])
-    record["dout0"][inside] = VDD - record["dout0"][inside]
+    spoil(record, schedule)
     with pytest.raises(waves.WaveError):
         trim.figures(record, schedule, VDD)
 
