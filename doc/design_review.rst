@@ -199,7 +199,7 @@ The landed macro was reviewed with the trim bench's waveforms at tt, on nominal 
      - moderate
      - CI takes 225 CPU minutes against 180, a third of it in the 30 reference samples at xtrtol 1.
      - A search that decides with margin, then the reference bench at xtrtol 3 if its codes and figures agree with xtrtol 1. This belongs to the repair of the search.
-     - The CPU time of every bench and of CI in the README. Open: the clean-clone CI of commit 1052b90 took 277 CPU minutes and 38 min 12 s of wall time, more than before, because the trim bench now runs converged on the slice (57 CPU minutes) and the offset bench holds eight amplifiers at two levels (53).
+     - The CPU time of every bench and of CI in the README. Open: the clean-clone CI of commit 0eff01b took 298.5 CPU minutes and 43 min 6 s of wall time (277 CPU minutes at commit 1052b90), more than before, because the trim bench now runs converged on the slice (57 to 71 CPU minutes) and the offset bench holds eight amplifiers at two levels (53 to 54).
    * - SR6
      - serious
      - The trim bench's sweep carried several mV of integration error, so the best code that trim_code compares with moved with the tolerance.

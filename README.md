@@ -169,29 +169,29 @@ The parameters that the model function writes set offset_sigma to 0, so the benc
 
 ## Simulation cost
 
-ngspice prints its analysis time and peak size at the end of every run (`rusage` in every deck), and the command benches print the CPU time of their tools. The figures below are read from those lines in the clean-clone `.ci/run` of commit 1052b90, where signoff ran up to eight at once on an 8-core machine. Rows marked 881ede2 are from the run of that commit, for benches whose logs give no analysis time.
+ngspice prints its analysis time and peak size at the end of every run (`rusage` in every deck), and the command benches print the CPU time of their tools. The figures below are read from those lines in the clean-clone `.ci/run` of commit 0eff01b, where signoff ran up to eight at once on an 8-core machine. The reference generator and retention-with-writes decks print no analysis time, so their rows are separate runs of the same decks under `/usr/bin/time`.
 
 | bench | runs in CI | CPU minutes a run | peak memory |
 |---|---|---|---|
-| pattern | 5 corners | 9.8 to 10.6 | 2.05 GB |
-| trim (slice) | 5 corners | 10.7 to 11.8, 56.8 in all | 1.4 GB |
-| reference (slice) | 30 samples | 1.7 to 2.7 a sample, 67.9 in all | 1.4 GB |
-| retention | 2 supplies | 3.9 to 4.4 | 2.05 GB |
-| read_access | 2 corners | 3.3 to 3.4 | 2.05 GB |
-| power | 1 | 2.7 | 2.05 GB |
-| model | 2 supplies | 3.4 to 3.5 (881ede2) | small |
-| flow | 1 | 2.5 | small |
-| lines | 5 corners | 0.5 to 0.8 | 1.6 GB |
-| offset | 5 corners and 30 samples | 1.8 to 2.1 a corner, 1.3 to 1.6 a sample, 52.6 in all | small |
+| pattern | 5 corners | 9.7 to 10.7 | 2.05 GB |
+| trim (slice) | 5 corners | 12.9 to 15.2, 70.9 in all | 1.4 GB |
+| reference (slice) | 30 samples | 2.0 to 2.8 a sample, 71.1 in all | 1.4 GB |
+| retention | 2 supplies | 4.2 to 4.4 | 2.05 GB |
+| read_access | 2 corners | 3.6 to 3.8 | 2.05 GB |
+| power | 1 | 2.9 | 2.05 GB |
+| model | 2 supplies | 2.3 to 2.5 | small |
+| flow | 1 | 2.7 | small |
+| lines | 5 corners | 0.6 to 0.9 | 1.6 GB |
+| offset | 5 corners and 30 samples | 1.3 to 2.1 a run, 54.3 in all | small |
 | logic | 1 | 0.24 | small |
 | cell (slice) | 3 | 0.1 to 0.2 | 0.5 GB |
-| retention_writes (slice) | 2 supplies | 1.3 to 1.6 (its own runs) | 0.2 GB |
-| refgen | 5 corners | 0.15 (its own runs) | small |
-| array (clire_array.toml) | 2 supplies, with DRC and LVS | about 0.6 | small |
+| retention_writes (slice) | 2 supplies | 1.6 (one run at ff_hot, 1.62 V) | 0.2 GB |
+| refgen | 5 corners | 0.18 (one run at tt) | small |
+| array (clire_array.toml) | 2 supplies, with DRC and LVS | 0.7 | small |
 
 The pattern, read access and power benches run with device bypass, xtrtol 3 and reltol 2e-3, the retention bench with bypass and xtrtol 3, and the reference bench with bypass at the XSPICE default of xtrtol 1, because its figure sits on the isolation kick. The trim bench runs at xtrtol 1 and a relative tolerance of 1e-4 without bypass, where trapezoidal and Gear integration agree within 0.2 mV on its sweep and calibration reads, and its transient operating point is held to 100 ns (the comparisons behind these settings are in the design failures). The power bench starts at the forced reset code, the search takes three cycles a bit, and a mismatch sample of the offset bench runs the fresh and calibration levels on eight amplifiers.
 
-The whole `.ci/run` on a clean clone of commit 1052b90, with ../shared beside it and an empty HOME, took 38 min 12 s of wall time and 277 CPU minutes (274.4 user and 2.4 system) on this 8-core machine, against 225 CPU minutes at commit 881ede2. Every bench run is within 12 CPU minutes, the trim bench's at 10.7 to 11.8 with little to spare, but the whole misses the plan's 180 CPU minutes. The trim bench on the slice at a relative tolerance of 1e-4 costs 57 CPU minutes against 31 for the former bench, the offset bench with eight amplifiers at two levels 53 against 9, and the 30 reference samples 68. A 2-core machine would need about 139 minutes of CPU on each core, beyond CI's 120 minutes. A macro run holds about 2.05 GB, so a machine with 24 GB must not run more than about nine at once.
+The whole `.ci/run` on a clean clone of commit 0eff01b, with ../shared beside it and an empty HOME, took 43 min 6 s of wall time and 298.5 CPU minutes (295.9 user and 2.6 system) on this 8-core machine, against 225 CPU minutes at commit 881ede2. An earlier clean-clone run of the same benches at commit 1052b90 took 38 min 12 s and 277 CPU minutes, with the trim bench at 10.7 to 11.8 CPU minutes a run, so the CPU time moves by about 8% with the machine's load. The whole misses the plan's 180 CPU minutes, and the trim bench's runs miss the 12 CPU minutes of a bench run in the later run. The trim bench on the slice at a relative tolerance of 1e-4 costs 57 to 71 CPU minutes against 31 for the former bench, the offset bench with eight amplifiers at two levels 53 to 54 against 9, and the 30 reference samples 68 to 71. A 2-core machine would need about 150 minutes of CPU on each core, beyond CI's 120 minutes. A macro run holds about 2.05 GB, so a machine with 24 GB must not run more than about nine at once.
 
 ## Array layout
 
