@@ -22,7 +22,7 @@ xclock clk ckb ckn pch_n vdd 0 clire_clkbuf
 vwr wr_s 0 pwl(0 {vdd} {trise} {vdd} {trise+tedge} 0)
 rwr wr_s wr 1k
 xpulse ckb ckn wr wen twen win win_n vdd 0 clire_wpulse
-xwl0 vdd vdd wen wwl0 vdd 0 clire_wldrv
+xwl0 vdd vdd wen wwl0 vdd 0 clire_wwldrv
 cw_twen twen 0 {wire_control}
 cw_win win 0 {wire_control}
 cw_win_n win_n 0 {wire_control}

@@ -19,7 +19,7 @@ xclock clk ckb ckn pch_n vdd 0 clire_clkbuf
 * write pulse on row 0
 vwen wen_s 0 pwl(0 0 {twen} 0 {twen+tedge} {vdd} {twen+tpulse} {vdd} {twen+tpulse+tedge} 0)
 rwen wen_s wen 1k
-xwl0 vdd vdd wen wwl0 vdd 0 clire_wldrv
+xwl0 vdd vdd wen wwl0 vdd 0 clire_wwldrv
 
 * idle wordlines
 xwl1 vdd wwl1 vdd 0 clire_inv

@@ -40,8 +40,8 @@ vren ren_s 0 pwl(0 0 {tren} 0 {tren+tedge} {vdd} {tren+tdevelop-tstretch} {vdd} 
 rren ren_s ren 1k
 
 * wordline drivers
-xwwl5 sel5 vdd wen wwl5 vdd 0 clire_wldrv
-xwwl4 sel4 vdd wen wwl4 vdd 0 clire_wldrv
+xwwl5 sel5 vdd wen wwl5 vdd 0 clire_wwldrv
+xwwl4 sel4 vdd wen wwl4 vdd 0 clire_wwldrv
 xrwl5 sel5 vdd ren rwl5 vdd 0 clire_wldrv
 xrwl4 sel4 vdd ren rwl4 vdd 0 clire_wldrv
 

@@ -25,7 +25,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # the leaf cells that the block runs and the hold run instantiate; a bench that calls
 # write_parameters lists them in its cell key
-CELLS = ["clire_cell", "clire_inv", "clire_clkbuf", "clire_wpulse", "clire_wldrv", "clire_wdriver", "clire_repdrv",
+CELLS = ["clire_cell", "clire_inv", "clire_clkbuf", "clire_wpulse", "clire_wldrv", "clire_wwldrv", "clire_wdriver", "clire_repdrv",
          "clire_rphase", "clire_sensegen", "clire_sense", "clire_refgen"]
 
 MODEL_SOURCES = ["rtl/clire_ctrl.sv", "model/clire_core.sv", "model/clire_model.sv"]

@@ -94,8 +94,8 @@ def standin(tag, wbl, rbl, count):
     """`count` idle cells of a column as one scaled copy of the cell's devices, wordlines low."""
     node = f"sn_{tag}"
     return [
-        f"x{tag}_w {wbl} 0 {node} 0 sky130_fd_pr__nfet_01v8 l=0.2 w=0.42 nf=1 "
-        f"ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m={count}",
+        f"x{tag}_w {wbl} 0 {node} 0 sky130_fd_pr__nfet_01v8 l=0.3 w=0.63 nf=1 "
+        f"ad=0.1827 as=0.1827 pd=1.84 ps=1.84 mult=1 m={count}",
         f"x{tag}_r {rbl} 0 x{tag} 0 sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 "
         f"ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m={count}",
         f"x{tag}_s x{tag} {node} 0 0 sky130_fd_pr__nfet_01v8 l=1.55 w=0.65 nf=1 "
@@ -192,7 +192,7 @@ def timing_deck(header, netlist, wiring):
 
     # wordline drivers: the read row, the timing copies and the other rows' drivers that load REN
     lines += ["xrow vdd vdd ren rwl5 vdd 0 clire_wldrv",
-              "xtwrite vdd vdd twen twwl vdd 0 clire_wldrv",
+              "xtwrite vdd vdd twen twwl vdd 0 clire_wwldrv",
               "xtread vdd vdd ren twl vdd 0 clire_wldrv"]
     lines += [f"xrowidle{index} 0 0 ren rwlidle{index} vdd 0 clire_wldrv" for index in range(ROWS - 1)]
     lines += ["xkill_row rwl5 kill 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1",
@@ -264,8 +264,8 @@ def read_deck(header, netlist, wiring, write_pulse, develop, sample_after, wbl_l
 
     lines = frame("CLIRE model: written levels, develop of each level and the read line's capacitance", header, netlist)
     lines += [".option reltol=1e-4"]
-    lines += ["xwwl4 vdd vdd 0 wwl4 vdd 0 clire_wldrv", "xrwl4 vdd vdd 0 rwl4 vdd 0 clire_wldrv"]
-    lines += ["xwwl5 vdd vdd wen5 wwl5 vdd 0 clire_wldrv", "xrwl5 vdd vdd ren5 rwl5 vdd 0 clire_wldrv"]
+    lines += ["xwwl4 vdd vdd 0 wwl4 vdd 0 clire_wwldrv", "xrwl4 vdd vdd 0 rwl4 vdd 0 clire_wldrv"]
+    lines += ["xwwl5 vdd vdd wen5 wwl5 vdd 0 clire_wwldrv", "xrwl5 vdd vdd ren5 rwl5 vdd 0 clire_wldrv"]
     lines += source("wen5", "wen5", pulses(0, "{vdd}", [READ_WRITE_AT, write_end]))
     lines += source("ren5", "ren5", pulses(0, "{vdd}", [read_at, read_at + develop]))
     # precharge off for the probe ramp and for the read
@@ -361,7 +361,7 @@ def hold_deck(header, netlist, wiring, write_pulse, develop, share_after, holds)
     lines.append(HOLD_OPTIONS)
 
     # wordlines
-    lines += ["xwwl4 vdd vdd wen4 wwl4 vdd 0 clire_wldrv", "xwwl5 vdd vdd wen5 wwl5 vdd 0 clire_wldrv",
+    lines += ["xwwl4 vdd vdd wen4 wwl4 vdd 0 clire_wwldrv", "xwwl5 vdd vdd wen5 wwl5 vdd 0 clire_wwldrv",
               "xrwl4 vdd vdd 0 rwl4 vdd 0 clire_wldrv", "xrwl5 vdd vdd ren5 rwl5 vdd 0 clire_wldrv"]
     lines += source("wen5", "wen5", pulses(0, "{vdd}", [write5, write5_end]))
     lines += source("wen4", "wen4", pulses(0, "{vdd}", [write4, write4_end]))

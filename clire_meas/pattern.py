@@ -1,5 +1,8 @@
 """bits_correct of the pattern bench: every read word sampled just before the next rising edge."""
 
+import os
+from pathlib import Path
+
 from . import post, reads, stimulus, timing, waves
 
 SAMPLE_BEFORE_EDGE = 0.5e-9
@@ -41,13 +44,55 @@ def fresh_swings(record, schedule, vdd):
     return min(swings), max(swings)
 
 
-def figures(record, schedule, vdd):
+def midpoint_margins(record, schedule, vdd):
+    """Each checked bit's line against its row's replica midpoint, as (cycle, row, bit, stored, read, margin_mv).
+
+    The margin is the midpoint of REF_A and REF_B as the cells left them, before the share, minus the
+    read bitline as the isolation switches begin to open, for a stored 1, and the opposite for a stored 0,
+    so it is positive on the side of the stored bit. No trim code reads a bit whose margin is negative.
+    """
+    found = []
+    for cycle, row, expected in schedule.reads():
+        if schedule.cycles[cycle].tag != "check":
+            continue
+        times = reads.events(record, schedule, cycle, row, vdd)
+        middle = reads.midpoint(record, times)
+        word = reads.word(record, times, vdd)
+        for bit in range(16):
+            stored = expected >> bit & 1
+            line = reads.level(record, f"xdut.rbl{bit}", times["freeze"])
+            margin = (middle - line) if stored else (line - middle)
+            found.append((cycle, row, bit, stored, word >> bit & 1, margin * 1e3))
+    return found
+
+
+def worst_margins(found):
+    """Worst margin of a stored 1 and of a stored 0, in mV."""
+    ones = [margin for *_, stored, _, margin in found if stored]
+    zeros = [margin for *_, stored, _, margin in found if not stored]
+    if not ones or not zeros:
+        raise waves.WaveError("the checked reads do not hold both levels")
+    return min(ones), min(zeros)
+
+
+def write_bits_csv(path, found):
+    lines = ["cycle,row,bit,stored,read,margin_mv"]
+    lines += [f"{cycle},{row},{bit},{stored},{read},{margin:.4f}" for cycle, row, bit, stored, read, margin in found]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def figures(record, schedule, vdd, folder=None):
     correct, ready = bits_correct(record, schedule, vdd)
     swing_low, swing_high = fresh_swings(record, schedule, vdd)
     edge_margin, bitline_gap = timing.write_timing(record, schedule, vdd)
+    found = midpoint_margins(record, schedule, vdd)
+    one_margin, zero_margin = worst_margins(found)
+    if folder:
+        write_bits_csv(os.path.join(folder, "pattern_bits.csv"), found)
     return {"bits_correct": correct, "ready_cycles": ready, "write_edge_margin_ns": edge_margin,
-            "wbl_after_wwl_ns": bitline_gap, "swing1_low_mv": swing_low, "swing1_high_mv": swing_high}
+            "wbl_after_wwl_ns": bitline_gap, "swing1_low_mv": swing_low, "swing1_high_mv": swing_high,
+            "one_midpoint_margin_mv": one_margin, "zero_midpoint_margin_mv": zero_margin}
 
 
 if __name__ == "__main__":
-    post.main("pattern", lambda record, vdd: figures(record, stimulus.pattern(), vdd))
+    post.main("pattern", lambda record, vdd: figures(record, stimulus.pattern(), vdd, os.environ.get("SIGNOFF_DIR")))

@@ -8,7 +8,7 @@ set out build/layout
 
 # cell pitch in um. Every row is mirrored from the one below it, so two rows share
 # each bitline contact and each ground rail.
-set pitch_x 2.40
+set pitch_x 2.61
 set pitch_y 2.655
 
 # columns from the left: dummy, data 0 to 7, replicas alternating R0 and R1 so that both
@@ -23,9 +23,9 @@ set top [expr {$rows * $pitch_y}]
 
 # track centres inside a column
 set write_track 0.65
-set read_track 1.54
+set read_track 1.75
 set twwl_track 0.19
-set twl_track 2.025
+set twl_track 2.235
 
 # ports below and above the array
 set bottom_end -2.2
@@ -64,37 +64,37 @@ proc cellrect {layer x0 r x1 y1 x2 y2} {
 # gain cell with its ground rail and tap at y = 0 and its bitline contacts at y = pitch_y.
 # gates is "row" (wordlines on m1), "timing" (m1 stubs up to the timing tracks) or "ground".
 proc gaincell {x0 r gates} {
-    global pitch_y
+    global pitch_x pitch_y
     set b $pitch_y
 
     # read stack, MS 0.65/1.55 below MR 0.42/0.5
-    cellrect ndiff $x0 $r 1.33 -0.125 1.98 1.94
-    cellrect ndiff $x0 $r 1.33 1.94 1.75 [expr {$b + 0.125}]
-    cellrect poly $x0 $r 1.20 0.14 2.11 1.69
-    cellrect poly $x0 $r 1.20 2.015 1.88 2.515
-    cellrect ndc $x0 $r 1.57 -0.085 1.74 0.085
-    cellrect ndc $x0 $r 1.455 [expr {$b - 0.085}] 1.625 [expr {$b + 0.085}]
+    cellrect ndiff $x0 $r 1.54 -0.125 2.19 1.94
+    cellrect ndiff $x0 $r 1.54 1.94 1.96 [expr {$b + 0.125}]
+    cellrect poly $x0 $r 1.41 0.14 2.32 1.69
+    cellrect poly $x0 $r 1.41 2.015 2.09 2.515
+    cellrect ndc $x0 $r 1.78 -0.085 1.95 0.085
+    cellrect ndc $x0 $r 1.665 [expr {$b - 0.085}] 1.835 [expr {$b + 0.085}]
 
-    # write device MW 0.42/0.2
-    cellrect ndiff $x0 $r 0.44 2.03 0.86 [expr {$b + 0.125}]
-    cellrect poly $x0 $r 0.0 2.315 0.99 2.515
-    cellrect ndc $x0 $r 0.565 2.09 0.735 2.26
+    # write device MW 0.63/0.3
+    cellrect ndiff $x0 $r 0.44 1.93 1.07 [expr {$b + 0.125}]
+    cellrect poly $x0 $r 0.0 2.215 1.20 2.515
+    cellrect ndc $x0 $r 0.565 1.99 0.735 2.16
     cellrect ndc $x0 $r 0.565 [expr {$b - 0.085}] 0.735 [expr {$b + 0.085}]
 
     # storage node from MW to the MS gate pad
-    cellrect poly $x0 $r 0.485 1.42 1.20 1.69
+    cellrect poly $x0 $r 0.485 1.42 1.41 1.69
     cellrect pc $x0 $r 0.565 1.47 0.735 1.64
-    cellrect li $x0 $r 0.485 1.47 0.815 2.26
+    cellrect li $x0 $r 0.485 1.47 0.815 2.16
 
     # substrate tap and ground rail
     cellrect psd $x0 $r 0.445 -0.125 0.855 0.125
     cellrect psc $x0 $r 0.565 -0.085 0.735 0.085
-    cellrect li $x0 $r 0.0 -0.085 2.40 0.085
-    cellrect mcon $x0 $r 1.57 -0.085 1.74 0.085
-    cellrect m1 $x0 $r 0.0 -0.13 2.40 0.13
+    cellrect li $x0 $r 0.0 -0.085 $pitch_x 0.085
+    cellrect mcon $x0 $r 1.78 -0.085 1.95 0.085
+    cellrect m1 $x0 $r 0.0 -0.13 $pitch_x 0.13
 
     # bitline contacts up to the m2 tracks
-    foreach centre {0.65 1.54} {
+    foreach centre {0.65 1.75} {
         cellrect li $x0 $r [expr {$centre - 0.165}] [expr {$b - 0.105}] [expr {$centre + 0.165}] [expr {$b + 0.105}]
         cellrect mcon $x0 $r [expr {$centre - 0.085}] [expr {$b - 0.085}] [expr {$centre + 0.085}] [expr {$b + 0.085}]
         cellrect m1 $x0 $r [expr {$centre - 0.16}] [expr {$b - 0.15}] [expr {$centre + 0.16}] [expr {$b + 0.15}]
@@ -102,23 +102,23 @@ proc gaincell {x0 r gates} {
     }
 
     # gate pads, MW on the left and MR on the right
-    cellrect poly $x0 $r 0.0 2.245 0.33 2.515
+    cellrect poly $x0 $r 0.0 2.215 0.33 2.515
     cellrect pc $x0 $r 0.08 2.295 0.25 2.465
-    cellrect poly $x0 $r 1.86 2.13 2.19 2.40
-    cellrect pc $x0 $r 1.94 2.18 2.11 2.35
+    cellrect poly $x0 $r 2.07 2.13 2.40 2.40
+    cellrect pc $x0 $r 2.15 2.18 2.32 2.35
 
     # wordlines, WWL above RWL
-    cellrect m1 $x0 $r 0.0 2.085 2.40 2.315
-    cellrect m1 $x0 $r 0.0 1.715 2.40 1.945
+    cellrect m1 $x0 $r 0.0 2.085 $pitch_x 2.315
+    cellrect m1 $x0 $r 0.0 1.715 $pitch_x 1.945
     switch $gates {
         row {
             cellrect li $x0 $r 0.08 2.115 0.25 2.545
             cellrect mcon $x0 $r 0.08 2.115 0.25 2.285
-            cellrect li $x0 $r 1.94 1.745 2.11 2.43
-            cellrect mcon $x0 $r 1.94 1.745 2.11 1.915
+            cellrect li $x0 $r 2.15 1.745 2.32 2.43
+            cellrect mcon $x0 $r 2.15 1.745 2.32 1.915
         }
         timing {
-            foreach {left right centre} [list 0.08 0.25 $::twwl_track 1.94 2.11 $::twl_track] {
+            foreach {left right centre} [list 0.08 0.25 $::twwl_track 2.15 2.32 $::twl_track] {
                 cellrect li $x0 $r $left 0.95 $right 2.545
                 cellrect mcon $x0 $r $left 0.95 $right 1.12
                 cellrect m1 $x0 $r [expr {$centre - 0.16}] 0.87 [expr {$centre + 0.16}] 1.20
@@ -127,7 +127,7 @@ proc gaincell {x0 r gates} {
         }
         ground {
             cellrect li $x0 $r 0.08 0.0 0.25 2.545
-            cellrect li $x0 $r 1.94 0.0 2.11 2.43
+            cellrect li $x0 $r 2.15 0.0 2.32 2.43
         }
     }
 }

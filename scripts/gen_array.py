@@ -40,8 +40,8 @@ def standin(name, wwl, wbl, rwl, rbl, count):
     """count idle cells of a column as one scaled copy of the cell's devices, with one storage node."""
     node = f"sn_{name}"
     return [
-        f"x{name}_w {wbl} {wwl} {node} VSS sky130_fd_pr__nfet_01v8 l=0.2 w=0.42 nf=1 "
-        f"ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m={count}",
+        f"x{name}_w {wbl} {wwl} {node} VSS sky130_fd_pr__nfet_01v8 l=0.3 w=0.63 nf=1 "
+        f"ad=0.1827 as=0.1827 pd=1.84 ps=1.84 mult=1 m={count}",
         f"x{name}_r {rbl} {rwl} x{name} VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 "
         f"ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m={count}",
         f"x{name}_s x{name} {node} VSS VSS sky130_fd_pr__nfet_01v8 l=1.55 w=0.65 nf=1 "

@@ -32,22 +32,22 @@ xbb2 PB2_N PB2 VDD VSS clire_inv4
 xbb3 PB3_N PB3 VDD VSS clire_inv4
 
 * write wordlines
-xw0 PA0 PB0 WEN WWL0 VDD VSS clire_wldrv
-xw1 PA1 PB0 WEN WWL1 VDD VSS clire_wldrv
-xw2 PA2 PB0 WEN WWL2 VDD VSS clire_wldrv
-xw3 PA3 PB0 WEN WWL3 VDD VSS clire_wldrv
-xw4 PA0 PB1 WEN WWL4 VDD VSS clire_wldrv
-xw5 PA1 PB1 WEN WWL5 VDD VSS clire_wldrv
-xw6 PA2 PB1 WEN WWL6 VDD VSS clire_wldrv
-xw7 PA3 PB1 WEN WWL7 VDD VSS clire_wldrv
-xw8 PA0 PB2 WEN WWL8 VDD VSS clire_wldrv
-xw9 PA1 PB2 WEN WWL9 VDD VSS clire_wldrv
-xw10 PA2 PB2 WEN WWL10 VDD VSS clire_wldrv
-xw11 PA3 PB2 WEN WWL11 VDD VSS clire_wldrv
-xw12 PA0 PB3 WEN WWL12 VDD VSS clire_wldrv
-xw13 PA1 PB3 WEN WWL13 VDD VSS clire_wldrv
-xw14 PA2 PB3 WEN WWL14 VDD VSS clire_wldrv
-xw15 PA3 PB3 WEN WWL15 VDD VSS clire_wldrv
+xw0 PA0 PB0 WEN WWL0 VDD VSS clire_wwldrv
+xw1 PA1 PB0 WEN WWL1 VDD VSS clire_wwldrv
+xw2 PA2 PB0 WEN WWL2 VDD VSS clire_wwldrv
+xw3 PA3 PB0 WEN WWL3 VDD VSS clire_wwldrv
+xw4 PA0 PB1 WEN WWL4 VDD VSS clire_wwldrv
+xw5 PA1 PB1 WEN WWL5 VDD VSS clire_wwldrv
+xw6 PA2 PB1 WEN WWL6 VDD VSS clire_wwldrv
+xw7 PA3 PB1 WEN WWL7 VDD VSS clire_wwldrv
+xw8 PA0 PB2 WEN WWL8 VDD VSS clire_wwldrv
+xw9 PA1 PB2 WEN WWL9 VDD VSS clire_wwldrv
+xw10 PA2 PB2 WEN WWL10 VDD VSS clire_wwldrv
+xw11 PA3 PB2 WEN WWL11 VDD VSS clire_wwldrv
+xw12 PA0 PB3 WEN WWL12 VDD VSS clire_wwldrv
+xw13 PA1 PB3 WEN WWL13 VDD VSS clire_wwldrv
+xw14 PA2 PB3 WEN WWL14 VDD VSS clire_wwldrv
+xw15 PA3 PB3 WEN WWL15 VDD VSS clire_wwldrv
 
 * read wordlines
 xr0 PA0 PB0 REN RWL0 VDD VSS clire_wldrv
@@ -68,7 +68,7 @@ xr14 PA2 PB3 REN RWL14 VDD VSS clire_wldrv
 xr15 PA3 PB3 REN RWL15 VDD VSS clire_wldrv
 
 * timing column copies, so TWWL and TWL move with a row's wordlines
-xtw VDD VDD TWEN TWWL VDD VSS clire_wldrv
+xtw VDD VDD TWEN TWWL VDD VSS clire_wwldrv
 xtr VDD VDD REN TWL VDD VSS clire_wldrv
 
 * read wordline kill: KILL pulls every read wordline down as soon as the timing

@@ -86,3 +86,34 @@ def test_fresh_swings_need_the_bitlines():
     del record["xdut.rbl3"]
     with pytest.raises(waves.WaveError):
         pattern.fresh_swings(record, schedule, VDD)
+
+
+def test_midpoint_margins_find_a_weak_one_beyond_the_midpoint():
+    import macro_record
+    schedule = stimulus.pattern()
+    checked = [cycle for cycle, _, _ in schedule.reads() if schedule.cycles[cycle].tag == "check"]
+    expected = {cycle: word for cycle, _, word in schedule.reads()}
+    weak_cycle, weak_bit = checked[5], next(bit for bit in range(16) if expected[checked[5]] >> bit & 1)
+
+    def levels(index):
+        word = expected[index]
+        bitlines = {}
+        for bit in range(16):
+            swing = 0.30 if word >> bit & 1 else 0.01
+            if (index, bit) == (weak_cycle, weak_bit):
+                swing = 0.14
+            bitlines[bit] = VDD - swing
+        return (VDD - 0.01, VDD - 0.30, VDD - 0.155, bitlines, word)
+
+    record = macro_record.build(schedule, levels)
+    found = pattern.midpoint_margins(record, schedule, VDD)
+    assert len(found) == 16 * len(checked)
+    one, zero = pattern.worst_margins(found)
+    assert one == pytest.approx(-15, abs=1) and zero == pytest.approx(145, abs=1)
+    worst = min((entry for entry in found if entry[3]), key=lambda entry: entry[5])
+    assert worst[0] == weak_cycle and worst[2] == weak_bit
+
+
+def test_worst_margins_need_both_levels():
+    with pytest.raises(waves.WaveError):
+        pattern.worst_margins([(3, 0, bit, 1, 1, 100.0) for bit in range(16)])

@@ -107,13 +107,53 @@ C {devices/lab_pin.sym} 1300 -80 0 0 {name=l119 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 -200 0 0 {name=MPD10 L=1.0 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -200 0 0 {name=l120 lab=d9}
 C {devices/lab_pin.sym} 1460 -230 0 0 {name=l121 lab=VDD}
-C {devices/lab_pin.sym} 1460 -170 0 0 {name=l122 lab=CKD2}
+C {devices/lab_pin.sym} 1460 -170 0 0 {name=l122 lab=d10}
 C {devices/lab_pin.sym} 1460 -200 0 0 {name=l123 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 -80 0 0 {name=MND10 L=1.0 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -80 0 0 {name=l124 lab=d9}
-C {devices/lab_pin.sym} 1460 -110 0 0 {name=l125 lab=CKD2}
+C {devices/lab_pin.sym} 1460 -110 0 0 {name=l125 lab=d10}
 C {devices/lab_pin.sym} 1460 -50 0 0 {name=l126 lab=VSS}
 C {devices/lab_pin.sym} 1460 -80 0 0 {name=l127 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=MPD11 L=1.0 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 -200 0 0 {name=l400 lab=d10}
+C {devices/lab_pin.sym} 1620 -230 0 0 {name=l401 lab=VDD}
+C {devices/lab_pin.sym} 1620 -170 0 0 {name=l402 lab=d11}
+C {devices/lab_pin.sym} 1620 -200 0 0 {name=l403 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -80 0 0 {name=MND11 L=1.0 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 -80 0 0 {name=l404 lab=d10}
+C {devices/lab_pin.sym} 1620 -110 0 0 {name=l405 lab=d11}
+C {devices/lab_pin.sym} 1620 -50 0 0 {name=l406 lab=VSS}
+C {devices/lab_pin.sym} 1620 -80 0 0 {name=l407 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 -200 0 0 {name=MPD12 L=1.0 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 -200 0 0 {name=l410 lab=d11}
+C {devices/lab_pin.sym} 1780 -230 0 0 {name=l411 lab=VDD}
+C {devices/lab_pin.sym} 1780 -170 0 0 {name=l412 lab=d12}
+C {devices/lab_pin.sym} 1780 -200 0 0 {name=l413 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 -80 0 0 {name=MND12 L=1.0 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 -80 0 0 {name=l414 lab=d11}
+C {devices/lab_pin.sym} 1780 -110 0 0 {name=l415 lab=d12}
+C {devices/lab_pin.sym} 1780 -50 0 0 {name=l416 lab=VSS}
+C {devices/lab_pin.sym} 1780 -80 0 0 {name=l417 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 -200 0 0 {name=MPD13 L=1.0 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -200 0 0 {name=l420 lab=d12}
+C {devices/lab_pin.sym} 1940 -230 0 0 {name=l421 lab=VDD}
+C {devices/lab_pin.sym} 1940 -170 0 0 {name=l422 lab=d13}
+C {devices/lab_pin.sym} 1940 -200 0 0 {name=l423 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 -80 0 0 {name=MND13 L=1.0 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -80 0 0 {name=l424 lab=d12}
+C {devices/lab_pin.sym} 1940 -110 0 0 {name=l425 lab=d13}
+C {devices/lab_pin.sym} 1940 -50 0 0 {name=l426 lab=VSS}
+C {devices/lab_pin.sym} 1940 -80 0 0 {name=l427 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 -200 0 0 {name=MPD14 L=1.0 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2060 -200 0 0 {name=l430 lab=d13}
+C {devices/lab_pin.sym} 2100 -230 0 0 {name=l431 lab=VDD}
+C {devices/lab_pin.sym} 2100 -170 0 0 {name=l432 lab=CKD2}
+C {devices/lab_pin.sym} 2100 -200 0 0 {name=l433 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 -80 0 0 {name=MND14 L=1.0 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2060 -80 0 0 {name=l434 lab=d13}
+C {devices/lab_pin.sym} 2100 -110 0 0 {name=l435 lab=CKD2}
+C {devices/lab_pin.sym} 2100 -50 0 0 {name=l436 lab=VSS}
+C {devices/lab_pin.sym} 2100 -80 0 0 {name=l437 lab=VSS}
 T {write pulse: from the falling edge for the chain delay, only on writes} 0 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MPW1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l128 lab=CKN}
@@ -197,7 +237,7 @@ C {devices/lab_pin.sym} 1180 220 0 0 {name=l188 lab=TWENB}
 C {devices/lab_pin.sym} 1220 190 0 0 {name=l189 lab=TWEN}
 C {devices/lab_pin.sym} 1220 250 0 0 {name=l190 lab=VSS}
 C {devices/lab_pin.sym} 1220 220 0 0 {name=l191 lab=VSS}
-T {replica write window: opens one stage after the pulse and closes two stages after it. Each replica cell is first set to the idle level of its bitline and then written, so a replica 1 always starts from 0, as a fresh data 1 does, and the bitlines return after the wordline is off} 0 500 0 0 0.2 0.2 {}
+T {replica write window: opens one stage after the pulse and closes six stages after it, so the bitlines hold until the slow fall of the write wordline is over. Each replica cell is first set to the idle level of its bitline and then written, so a replica 1 always starts from 0, as a fresh data 1 does, and the bitlines return after the wordline is off} 0 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 580 0 0 {name=MPR1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 580 0 0 {name=l192 lab=d1}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l193 lab=VDD}

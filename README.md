@@ -201,11 +201,11 @@ The number of timing cells is `timing_cells` at the top of the script and must e
 
 | figure | value | source |
 |---|---|---|
-| cell | 2.40 x 2.655 um, 6.37 um² | script pitches |
-| cell field, 25 columns of 16 cells | 60.0 x 42.5 um, 2549 um² | script pitches |
-| array with precharge row, straps and ports | 60.0 x 49.1 um, 2945.8 um² | clire_array.area_um2 |
-| area for each data bit | 11.5 um² | 2945.8 um² over 256 bits |
-| extracted wiring | 859.5 fF | clire_array.wiring_fF |
+| cell | 2.61 x 2.655 um, 6.93 um² | script pitches |
+| cell field, 25 columns of 16 cells | 65.25 x 42.5 um, 2772 um² | script pitches |
+| array with precharge row, straps and ports | 65.25 x 49.1 um, 3203.5 um² | clire_array.area_um2 |
+| area for each data bit | 12.5 um² | 3203.5 um² over 256 bits |
+| extracted wiring | 881.1 fF | clire_array.wiring_fF |
 
 `signoff/clire_array.toml` signs the array off on its own: zero errors in the KLayout deck and in Magic's full rules, an LVS match of 1223 devices and 75 ports, and the retention row on the extracted netlist. The array bench (`benches/array.sp`, measured by `clire_meas/array.py`) writes 0xA53C in row 5 and its inverse in row 4, then holds every write bitline at the level opposite to row 5's bit, R0WBL at vdd and R1WBL at 0 for 10 us. It precharges, raises RWL5 for 0.70 ns (the develop of the read access bench at ff_hot on the macro with the extracted array), and takes each data read bitline against the mean of R0BL and R1BL when RWL5 has fallen to a tenth of vdd. Every pin is driven through 1 kohm, and each read line carries the kit devices that load it in the macro outside the array (an input device of the sense amplifier, the matching load and the develop load), a half three times a data line's. gmin is 1e-15 S.
 
