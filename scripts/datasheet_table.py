@@ -16,7 +16,7 @@ SOURCES = {
     "pattern": "extracted array",
     "retention": "extracted array",
     "read_access": "extracted array",
-    "trim": "extracted array",
+    "trim": "schematic slice of rows 0, 1 and 5 with the extracted wiring",
     "power": "extracted array",
     "lines": "extracted array",
     "array": "extracted array",

@@ -64,7 +64,7 @@ The datasheet (`doc/datasheet.rst`) is the reference for integration: pins, timi
 
 Each figure names the run that made it, either `signoff sim` of one bench on `signoff/clire.toml` at the corner given or `signoff run` in `.ci/run`, with the kit's fixed mismatch seeds where samples are named. Macro benches (pattern, retention, read access, power) simulate the extracted array with schematic periphery. The reference and trim benches run a schematic slice of the macro (rows 0, 1 and 5 as cells, the other rows standing in by their idle devices, and every port net carrying the wiring that Magic extracts from the drawn array), and the cell bench the same slice. The block benches (offset, reference generator) are schematics, the lines bench holds the extracted array, and the array's own configuration is judged on its extracted layout. `signoff run` in `.ci/run` runs the same benches at the same corners and seeds.
 
-Every figure below is from the clean-clone `.ci/run` of commit a22a02b (`signoff run signoff/clire.toml` and `signoff/clire_array.toml`), unless a row names another run. The rows of the trim, reference and offset benches are from `signoff sim` of each bench on the present design (the trim and offset benches at every corner with no mismatch, the reference and offset benches over their 30 samples at tt), because those benches changed since.
+Every figure below is from the clean-clone `.ci/run` of commit c76f35b (`signoff run signoff/clire.toml` and `signoff/clire_array.toml`), unless a row names another run.
 
 Rows of the specification:
 
@@ -72,38 +72,40 @@ Rows of the specification:
 |---|---|---|---|---|---|
 | function_typical | 512 bits | 512 | tt | extracted array, pattern bench | yes |
 | pattern_every_corner | 512 bits | 512 at every corner | every corner | extracted array, pattern bench | yes |
-| retention_margin, 10 us | at least 50 mV | 141.5 mV (1.62 V), 194.4 mV (1.98 V) | ff_hot | extracted array, retention bench | yes |
+| retention_margin, 10 us | at least 50 mV | 153.4 mV (1.62 V), 190.5 mV (1.98 V) | ff_hot | extracted array, retention bench | yes |
 | retention_bits | 16 bits | 16 at both supplies | ff_hot | same | yes |
-| retention_margin_20us (stretch) | at least 50 mV | 154.7 mV (1.62 V), 190.6 mV (1.98 V) | ff_hot | same | yes |
-| read_access | at most 6 ns (4 ns stretch) | 5.85 ns | ss_cold | extracted array, read access bench | yes (stretch no) |
-| reference_error | at most 15 mV in 30 samples | 0.32 to 25.6 mV, 3 samples above 15 mV | tt | schematic slice with the extracted wiring, reference bench | no |
-| reference_error_untrimmed (printed) | none | 5.12 to 10.80 mV | tt | same | |
+| retention_margin_20us (stretch) | at least 50 mV | 153.4 mV (1.62 V), 195.0 mV (1.98 V) | ff_hot | same | yes |
+| read_access | at most 6 ns (4 ns stretch) | 5.57 ns | ss_cold | extracted array, read access bench | yes (stretch no) |
+| reference_error | at most 15 mV in 30 samples | 0.09 to 16.5 mV, 1 sample above 15 mV | tt | schematic slice with the extracted wiring, reference bench | no |
+| reference_error_untrimmed (printed) | none | 5.06 to 10.55 mV | tt | same | |
 | latch_offset_sigma (printed) | none | 14.68 mV (12.0 mV without sample 30) | tt | schematic, offset bench with the macro's loads over 30 samples | |
 | trim_settle | at most 64 cycles | 15 cycles | every corner | schematic slice with the extracted wiring, trim bench | yes |
 | trim_code | at most 1 code | 0 (ss_cold), 1 (tt, sf_cold, fs_hot), 2 (ff_hot) | every corner | same | no (ff_hot) |
-| power | at most 0.6 mW | 0.197 mW | tt | extracted array, power bench, control logic in Icarus | yes |
-| model_retention | at most 20% | 5.4% (1.62 V), 3.1% (1.98 V) | ff_hot | model against a schematic hold run with the extracted wiring, model bench | yes |
+| power | at most 0.6 mW | 0.206 mW | tt | extracted array, power bench, control logic in Icarus | yes |
+| model_retention | at most 20% | 6.9% (1.62 V), 2.4% (1.98 V) | ff_hot | model against a schematic hold run with the extracted wiring, model bench | yes |
 | logic_bench | 0 failures | 0 in 65 runs | tt | behavioural model, parameters from block simulations, logic bench | yes |
 | logic_reset | 0 unknown outputs | 0 of 34 output bits | none | control logic alone in Icarus, logic bench | yes |
 | flow_violations, setup and hold slacks | 0, at least 0 ns | 0; setup 3.21 ns (slow), 3.77 ns (fast); hold 0.79 ns (slow), 0.18 ns (fast) | kit corners | flow bench | yes |
-| array_retention_margin | at least 50 mV | 86.0 mV (1.62 V), 194.9 mV (1.98 V) | ff_hot | extracted layout, array bench (`signoff/clire_array.toml`) | yes |
+| array_retention_margin | at least 50 mV | 78.2 mV (1.62 V), 184.9 mV (1.98 V) | ff_hot | extracted layout, array bench (`signoff/clire_array.toml`) | yes |
 
 The project's own rows, which hold the budgets of the design reviews:
 
 | row | bound | figure | corner | source | met |
 |---|---|---|---|---|---|
-| develop_swing_low, develop_swing_high | 250 to 400 mV | 189.5 (fs_hot) and 197.6 (ss_cold) to 430.0 mV (ff_hot) | every corner | extracted array, pattern bench | no |
+| develop_swing_low, develop_swing_high | 250 to 400 mV | 209.9 (fs_hot) and 224.6 (ss_cold) to 418.5 mV (ff_hot) | every corner | extracted array, pattern bench | no |
+| pattern_mismatch, whole macro with the kit's mismatch, seeds 1 and 2 | 512 bits | 512 with either seed | ss_cold | extracted array, pattern bench | yes |
+| pattern_mismatch_one_margin (printed), worst stored 1 against its row's replica midpoint | none | 45.6 and 55.3 mV | ss_cold | same | |
 | read_access_bits (0x0001, 0xFFFE among six words) | 96 bits | 96 | ss_cold, ff_hot | extracted array, read access bench | yes |
-| halves_apart, REF_A minus REF_B at isolation | within 2 mV | -0.00 to +0.07 mV | every corner | schematic slice with the extracted wiring, trim bench | yes |
-| trim_step | 6 to 10 mV | 6.30 (fs_hot) to 7.48 mV (tt) | every corner | same | yes |
-| trim_dnl, steps between codes 4 and 12 against the mean step | at most 0.5 LSB | 0.017 (ff_hot) to 0.060 LSB (fs_hot) | every corner | same | yes |
-| write_pulse_end | at least 1 ns | 2.56 ns (ss_cold) to 5.75 ns (ff_hot) | every corner | extracted array, pattern bench | yes |
-| write_bitline_hold | at least 0 ns | 0.48 ns (ff_hot) to 0.75 ns (sf_cold) | every corner | same | yes |
-| retention_writes, 10 us with a write of another row in every cycle | at least 50 mV | 89.9 mV (1.62 V), 200.1 mV (1.98 V) | ff_hot | schematic slice with the extracted wiring, retention bench with writes | yes |
-| cell_droop_one, 10 us | at most 100 mV | 3.5 mV (1.62 V), 4.2 mV (1.98 V) | ff_hot | schematic slice with the extracted wiring, cell bench | yes |
-| cell_droop_zero, 10 us | at most 100 mV | 64.1 mV (1.62 V), 80.8 mV (1.98 V) | ff_hot | same | yes |
-| cell_stored_one | at least 0.8 V | 0.824 V | ss_cold | same | yes |
-| half_ratio | 2.94 to 3.06 | 3.005 to 3.046 (ff_hot) | every corner | extracted array, lines bench | yes |
+| halves_apart, REF_A minus REF_B at isolation | within 2 mV | -0.00 to +0.05 mV | every corner | schematic slice with the extracted wiring, trim bench | yes |
+| trim_step | 6 to 10 mV | 6.35 (fs_hot) to 7.49 mV (tt) | every corner | same | yes |
+| trim_dnl, steps between codes 4 and 12 against the mean step | at most 0.5 LSB | 0.014 (ff_hot) to 0.056 LSB (fs_hot) | every corner | same | yes |
+| write_pulse_end | at least 1 ns | 1.66 ns (ss_cold) to 5.11 ns (ff_hot) | every corner | extracted array, pattern bench | yes |
+| write_bitline_hold | at least 0 ns | 0.73 ns (ff_hot) to 1.94 ns (sf_cold) | every corner | same | yes |
+| retention_writes, 10 us with a write of another row in every cycle | at least 50 mV | 81.4 mV (1.62 V), 188.3 mV (1.98 V) | ff_hot | schematic slice with the extracted wiring, retention bench with writes | yes |
+| cell_droop_one, 10 us | at most 100 mV | 6.2 mV (1.62 V), 6.9 mV (1.98 V) | ff_hot | schematic slice with the extracted wiring, cell bench | yes |
+| cell_droop_zero, 10 us | at most 100 mV | 68.0 mV (1.62 V), 77.0 mV (1.98 V) | ff_hot | same | yes |
+| cell_stored_one | at least 0.8 V | 0.848 V | ss_cold | same | yes |
+| half_ratio | 2.94 to 3.06 | 2.990 to 3.033 (ff_hot) | every corner | extracted array, lines bench | yes |
 | refgen_step | 6 to 10 mV | 7.40 (sf_cold) to 8.24 mV (tt) | every corner | schematic, reference generator bench | yes |
 | refgen_span | at least 50 mV | 51.6 (fs_hot) to 57.5 mV | every corner | same | yes |
 | refgen_half_step | 0.4 to 0.6 | 0.499 to 0.501 | every corner | same | yes |
@@ -116,11 +118,11 @@ The project's own rows, which hold the budgets of the design reviews:
 | latch_offset_sigma_cal (printed), at the calibration level | none | 18.26 mV (14.5 mV without sample 30) | tt | same, 30 samples | |
 | sense_cal_centre (stretch), sigma of each sample's mean of eight at the calibration level | at most 4 mV | 4.17 mV | tt | same, 30 samples | no |
 | sense_cal_spread (printed), sigma of the eight of one sample at the calibration level | none | 8.2 to 24.2 mV | tt | same, 30 samples | |
-| model_retention_time | at least 10 us | 835 us (1.62 V), 1489 us (1.98 V) | ff_hot | model, parameters from block simulations, model bench | yes |
+| model_retention_time | at least 10 us | 403 us (1.62 V), 769 us (1.98 V) | ff_hot | model, parameters from block simulations, model bench | yes |
 
 The four planted faults are caught in the same run: the half step reset to VSS (refgen_half_step), the trim register loaded from the search state (logic_bench), the cell's write device drawn as the kit's native device (model_retention_time) and an open on the replica-0 read bitline of the layout (LVS of `signoff/clire_array.toml`).
 
-Other figures against the plan's budgets: storage node 5.4 fF (ss_cold) to 5.9 fF (ff_hot) (cell bench), develop 3.16 ns, RWL fall to SAE 2.06 ns and SAE to latched data 0.58 ns (read access bench, ss_cold), search length 15 cycles to READY, and the array at 2945.8 um², 11.5 um² a bit.
+Other figures against the plan's budgets: storage node 5.6 fF (ss_cold) to 6.0 fF (ff_hot) (cell bench), develop 2.84 ns, RWL fall to SAE 2.06 ns and SAE to latched data 0.62 ns (read access bench, ss_cold), search length 15 cycles to READY, and the array at 3203.5 um², 12.5 um² a bit.
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending` with their figures.
 
@@ -169,29 +171,29 @@ The parameters that the model function writes set offset_sigma to 0, so the benc
 
 ## Simulation cost
 
-ngspice prints its analysis time and peak size at the end of every run (`rusage` in every deck), and the command benches print the CPU time of their tools. The figures below are read from those lines in the clean-clone `.ci/run` of commit 0eff01b, where signoff ran up to eight at once on an 8-core machine. The reference generator and retention-with-writes decks print no analysis time, so their rows are separate runs of the same decks under `/usr/bin/time`.
+ngspice prints its analysis time and peak size at the end of every run (`rusage` in every deck), and the command benches print the CPU time of their tools. The figures below are read from those lines in the clean-clone `.ci/run` of commit c76f35b, where signoff ran up to eight at once on an 8-core machine. For most of that run the machine also carried other simulations, up to six more ngspice runs in its last twenty minutes, so these figures stand above those of a quiet machine (the trim and reference benches took a third to a half more than in the run of commit 0eff01b). The reference generator and retention-with-writes decks print no analysis time, and the model, flow and logic rows are of earlier runs.
 
 | bench | runs in CI | CPU minutes a run | peak memory |
 |---|---|---|---|
-| pattern | 5 corners | 9.7 to 10.7 | 2.05 GB |
-| trim (slice) | 5 corners | 12.9 to 15.2, 70.9 in all | 1.4 GB |
-| reference (slice) | 30 samples | 2.0 to 2.8 a sample, 71.1 in all | 1.4 GB |
-| retention | 2 supplies | 4.2 to 4.4 | 2.05 GB |
-| read_access | 2 corners | 3.6 to 3.8 | 2.05 GB |
-| power | 1 | 2.9 | 2.05 GB |
+| pattern | 5 corners and 2 samples at ss_cold | 13.6 to 15.9 | 2.05 GB |
+| trim (slice) | 5 corners | 17.9 to 20.2, 95.1 in all | 1.4 GB |
+| reference (slice) | 30 samples | 3.3 to 4.3 a sample, 110.1 in all | 1.4 GB |
+| retention | 2 supplies | 6.4 to 6.7 | 2.05 GB |
+| read_access | 2 corners | 5.4 | 2.05 GB |
+| power | 1 | 3.7 | 2.05 GB |
 | model | 2 supplies | 2.3 to 2.5 | small |
 | flow | 1 | 2.7 | small |
-| lines | 5 corners | 0.6 to 0.9 | 1.6 GB |
-| offset | 5 corners and 30 samples | 1.3 to 2.1 a run, 54.3 in all | small |
+| lines | 5 corners | 0.7 to 0.8 | 1.6 GB |
+| offset | 5 corners and 30 samples | 0.8 to 1.5 a run, 32.3 in all | small |
 | logic | 1 | 0.24 | small |
-| cell (slice) | 3 | 0.1 to 0.2 | 0.5 GB |
+| cell (slice) | 3 | 0.2 to 0.3 | 0.5 GB |
 | retention_writes (slice) | 2 supplies | 1.6 (one run at ff_hot, 1.62 V) | 0.2 GB |
 | refgen | 5 corners | 0.18 (one run at tt) | small |
 | array (clire_array.toml) | 2 supplies, with DRC and LVS | 0.7 | small |
 
 The pattern, read access and power benches run with device bypass, xtrtol 3 and reltol 2e-3, the retention bench with bypass and xtrtol 3, and the reference bench with bypass at the XSPICE default of xtrtol 1, because its figure sits on the isolation kick. The trim bench runs at xtrtol 1 and a relative tolerance of 1e-4 without bypass, where trapezoidal and Gear integration agree within 0.2 mV on its sweep and calibration reads, and its transient operating point is held to 100 ns (the comparisons behind these settings are in the design failures). The power bench starts at the forced reset code, the search takes three cycles a bit, and a mismatch sample of the offset bench runs the fresh and calibration levels on eight amplifiers.
 
-The whole `.ci/run` on a clean clone of commit 0eff01b, with ../shared beside it and an empty HOME, took 43 min 6 s of wall time and 298.5 CPU minutes (295.9 user and 2.6 system) on this 8-core machine, against 225 CPU minutes at commit 881ede2. An earlier clean-clone run of the same benches at commit 1052b90 took 38 min 12 s and 277 CPU minutes, with the trim bench at 10.7 to 11.8 CPU minutes a run, so the CPU time moves by about 8% with the machine's load. The whole misses the plan's 180 CPU minutes, and the trim bench's runs miss the 12 CPU minutes of a bench run in the later run. The trim bench on the slice at a relative tolerance of 1e-4 costs 57 to 71 CPU minutes against 31 for the former bench, the offset bench with eight amplifiers at two levels 53 to 54 against 9, and the 30 reference samples 68 to 71. A 2-core machine would need about 150 minutes of CPU on each core, beyond CI's 120 minutes. A macro run holds about 2.05 GB, so a machine with 24 GB must not run more than about nine at once.
+The whole `.ci/run` on a clean clone of commit c76f35b, with ../shared beside it and an empty HOME, exited 0 after 1 h 4 min of wall time and 431.2 CPU minutes (428.1 user and 3.1 system) on this 8-core machine under the extra load above. The clean-clone run of commit 0eff01b, before the pattern bench's two mismatch samples at ss_cold, took 43 min 6 s and 298.5 CPU minutes. Either misses the plan's 180 CPU minutes, and the pattern and trim benches' runs miss the 12 CPU minutes of a bench run. The pattern bench's two samples add about 30 CPU minutes. A 2-core machine would need more than 150 minutes of CPU on each core, beyond CI's 120 minutes. A macro run holds about 2.05 GB, so a machine with 24 GB must not run more than about nine at once.
 
 ## Array layout
 
@@ -211,7 +213,7 @@ The number of timing cells is `timing_cells` at the top of the script and must e
 
 | row | limit | figure | corner | run | met |
 |---|---|---|---|---|---|
-| array_retention_margin | at least 50 mV | 86.0 mV (1.62 V), 194.9 mV (1.98 V) | ff_hot | `signoff run signoff/clire_array.toml` in `.ci/run`, extracted layout | yes |
+| array_retention_margin | at least 50 mV | 78.2 mV (1.62 V), 184.9 mV (1.98 V) | ff_hot | `signoff run signoff/clire_array.toml` in `.ci/run`, extracted layout | yes |
 
 ## Sign-off
 
@@ -230,7 +232,7 @@ python3 -m pip install -r requirements.txt && make check
 
 `make` netlists the xschem leaf cells into `build/xschem`, draws the array layout into `build/layout` with Magic, types the array netlist from `scripts/gen_array.py` into `spice/clire_array.spice` (generated, committed beside its script), the three-row slice of the reference and cell benches from the same script and the slice of the retention bench with writes from `scripts/gen_writes_slice.py` into `build/spice`, compiles the control logic for d_cosim into `build/logic`, and writes the bench stimuli into `build/stim`. `make check` runs pytest on the measurement scripts, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs what these use and runs `make check`.
 
-Several records are too long for CI and are make targets. `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges (`crossings/`), and its results are in `doc/crossings.rst`. `make mismatch` runs the reference and offset benches over 200 fixed-seed samples at tt and writes their figures to `doc/mismatch/` with `scripts/mismatch.py` and their histograms to `doc/plots/mismatch.png` with `scripts/plots.py`. It was run once, on the design of the clean-clone CI run of commit a22a02b, with seven runs at once for 78 minutes. The offset bench has since moved to the eight amplifiers of one half on the macro's loads and the reference bench reads a second time at the searched code, so the record is of the former benches and has not been repeated. The reference error after the trim came out at 0.07 to 26.5 mV with 23 of 200 samples above 15 mV, and at the reset code at 4.1 to 10.8 mV. The latch offset sigma was 11.1 mV.
+Several records are too long for CI and are make targets. `make crossings` runs each block's shortest bench once at the crossings of the specification's ranges (`crossings/`), and its results are in `doc/crossings.rst`. `make mismatch` runs the reference and offset benches over 200 fixed-seed samples at tt and writes their figures to `doc/mismatch/` with `scripts/mismatch.py` and their histograms to `doc/plots/mismatch.png` with `scripts/plots.py`. It was run once, on the design of the clean-clone CI run of commit a22a02b, with seven runs at once for 78 minutes. The offset bench has since moved to the eight amplifiers of one half on the macro's loads and the reference bench reads a second time at the searched code, so the record is of the former benches and of the cell before its write device was widened, and has not been repeated. The reference error after the trim came out at 0.07 to 26.5 mV with 23 of 200 samples above 15 mV, and at the reset code at 4.1 to 10.8 mV. The latch offset sigma was 11.1 mV.
 `make model-records` runs the behavioural model alone, with its parameters from block runs at each point, over temperature at both supplies and over the trim span (`records/model.toml`), and writes `doc/model_records.rst`.
 `make convergence` runs the trim bench at tt and ff_hot under other integration settings (`records/convergence.toml`), and the reference bench once at the trim bench's tolerance. `make search-records` runs the reference bench's 30 samples and writes the per-sample records of the search to `doc/search/transistor_samples.csv` with `scripts/search_records.py`.
 `make search-model` runs the start-up search of `rtl/clire_ctrl.sv` and candidate detectors against the behavioural model in Icarus over 1000 fixed-seed samples at each corner, with the terms of `records/search_terms.toml`, and writes `doc/search_model.rst` and `doc/search/`, as the behavioural model's manual describes in its section "Model of the start-up search".
