@@ -79,7 +79,7 @@ Reset devices fought returning plates
    The trim nodes' resets turned on at the rising edge before their plates had returned, which pushed nodes to 2.15 V and -0.22 V. Each reset now waits for its plate.
 
 Stored 1s read as 0 at ss_cold with mismatch
-   With the kit's mismatch on the whole macro at ss_cold (pattern bench, extracted array, seeds 1 and 2, project row pattern_mismatch) the macro read 508 and 497 of 512 bits. Every lost bit was a stored 1, and the worst lay 12.6 and 18.2 mV beyond its row's replica midpoint, where no trim code reads it, against 96.1 mV on its own side with nominal devices. A written 1 ends on the subthreshold tail of MW, so it follows MW's threshold almost one for one, and at 0.42/0.20 MW has the kit's widest threshold spread. A scratch Monte Carlo of 200 lone cells at ss_cold with ideal wordline edges (not kept) wrote 0.817 V with a sigma of 33 mV, and their read current spread with a sigma of 24 % (the weakest at 0.49 of the mean). With the storage node forced the read current spread 4.2 %, so MS and MR add little. At 0.63/0.30 the same run wrote 0.841 V with a sigma of 13 mV and a current sigma of 9.2 %. The larger channel of MW then left a written 0 at -0.18 V when the wordline fell as fast as before, and that 0 rose 162 mV in 10 us at ff_hot and 1.98 V against 100 mV (cell bench, at 0.63/0.35). The write wordlines therefore have their own driver, clire_wwldrv, whose weak pull-down (0.42/0.8) lets a wordline fall from 90 to 10 % in 1.3 ns at ff_hot and 1.6 ns at ss_cold (0.45 ns before), so the channel charge drains to WBL. A written 0 now starts at -0.08 V and rises 77 mV. With the slower fall the replica bitlines moved 0.06 to 0.8 ns before the wordline was low, so the replica write window now closes six long stages after the pulse instead of two. The cell is 2.61 um wide instead of 2.40 um. On the redrawn and extracted array both seeds read 512 bits, and the worst stored 1 keeps 49.5 and 51.6 mV on its side (110.3 mV with nominal devices), while read access at ss_cold improves from 5.85 to 5.56 ns because the higher 1 reads faster.
+   With the kit's mismatch on the whole macro at ss_cold (pattern bench, extracted array, seeds 1 and 2, project row pattern_mismatch) the macro read 508 and 497 of 512 bits. Every lost bit was a stored 1, and the worst lay 12.6 and 18.2 mV beyond its row's replica midpoint, where no trim code reads it, against 96.1 mV on its own side with nominal devices. A written 1 ends on the subthreshold tail of MW, so it follows MW's threshold almost one for one, and at 0.42/0.20 MW has the kit's widest threshold spread. A scratch Monte Carlo of 200 lone cells at ss_cold with ideal wordline edges (not kept) wrote 0.817 V with a sigma of 33 mV, and their read current spread with a sigma of 24 % (the weakest at 0.49 of the mean). With the storage node forced the read current spread 4.2 %, so MS and MR add little. At 0.63/0.30 the same run wrote 0.841 V with a sigma of 13 mV and a current sigma of 9.2 %. The larger channel of MW then left a written 0 at -0.18 V when the wordline fell as fast as before, and that 0 rose 162 mV in 10 us at ff_hot and 1.98 V against 100 mV (cell bench, at 0.63/0.35). The write wordlines therefore have their own driver, clire_wwldrv, whose weak pull-down (0.42/0.8) lets a wordline fall from 90 to 10 % in 1.3 ns at ff_hot and 1.6 ns at ss_cold (0.45 ns before), so the channel charge drains to WBL. A written 0 now starts at -0.08 V and rises 77 mV. With the slower fall the replica bitlines moved 0.06 to 0.8 ns before the wordline was low, so the replica write window now closes six long stages after the pulse instead of two. The cell is 2.61 um wide instead of 2.40 um. On the redrawn and extracted array both seeds read 512 bits, and the worst stored 1 keeps 55.3 and 45.6 mV on its side (108.0 mV with nominal devices), while read access at ss_cold improves from 5.85 to 5.57 ns because the higher 1 reads faster (clean-clone CI of commit c76f35b).
 
 Layout
 ------
