@@ -117,3 +117,22 @@ def test_midpoint_margins_find_a_weak_one_beyond_the_midpoint():
 def test_worst_margins_need_both_levels():
     with pytest.raises(waves.WaveError):
         pattern.worst_margins([(3, 0, bit, 1, 1, 100.0) for bit in range(16)])
+
+
+def test_trimmed_reference_gives_the_code_and_the_shared_ref_against_the_midpoint():
+    import macro_record
+    schedule = stimulus.pattern()
+    expected = {cycle: word for cycle, _, word in schedule.reads()}
+    first = schedule.first_access()
+
+    def levels(index):
+        word = expected.get(index, 0)
+        bitlines = {bit: VDD - (0.30 if word >> bit & 1 else 0.01) for bit in range(16)}
+        shift = -0.025 if index < first + 20 else 0.012
+        return (VDD - 0.01, VDD - 0.30, VDD - 0.155 + shift, bitlines, word)
+
+    record = macro_record.build(schedule, levels, codes=lambda index: 8 if index < first - 2 else 5,
+                                ready_cycle=first - 1)
+    code, low, high = pattern.trimmed_reference(record, schedule, VDD)
+    assert code == 5
+    assert low == pytest.approx(-25, abs=0.5) and high == pytest.approx(12, abs=0.5)
