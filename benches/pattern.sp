@@ -22,6 +22,7 @@ save v(ready) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(d
 + v(xdut.rwl14) v(xdut.rwl15) v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4)
 + v(xdut.rbl5) v(xdut.rbl6) v(xdut.rbl7) v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11)
 + v(xdut.rbl12) v(xdut.rbl13) v(xdut.rbl14) v(xdut.rbl15) v(xdut.ref_a) v(xdut.ref_b)
++ v(tc0) v(tc1) v(tc2) v(tc3)
 run
 * analysis time and peak size, for the cost records
 rusage
@@ -39,6 +40,7 @@ wrdata pattern.dat v(ready) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5
 + v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15) v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3)
 + v(xdut.rbl4) v(xdut.rbl5) v(xdut.rbl6) v(xdut.rbl7) v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10)
 + v(xdut.rbl11) v(xdut.rbl12) v(xdut.rbl13) v(xdut.rbl14) v(xdut.rbl15) v(xdut.ref_a) v(xdut.ref_b)
++ v(tc0) v(tc1) v(tc2) v(tc3)
 * batch mode would run the analysis a second time after the control section
 quit
 .endc

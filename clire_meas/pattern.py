@@ -66,6 +66,25 @@ def midpoint_margins(record, schedule, vdd):
     return found
 
 
+def trimmed_reference(record, schedule, vdd):
+    """Code in use at the first access, and the shared REF minus its row's replica midpoint in the checked
+    reads, lowest and highest in mV.
+
+    REF is the mean of the halves as the isolation switches begin to open, the midpoint that of the halves
+    as the cells left them, before the share.
+    """
+    first = reads.require_ready(record, schedule, vdd)
+    code = reads.code_at(record, schedule.rises[first], vdd)
+    errors = []
+    for cycle, row, _ in schedule.reads():
+        if schedule.cycles[cycle].tag != "check":
+            continue
+        times = reads.events(record, schedule, cycle, row, vdd)
+        shared = (reads.level(record, "xdut.ref_a", times["freeze"]) + reads.level(record, "xdut.ref_b", times["freeze"])) / 2
+        errors.append((shared - reads.midpoint(record, times)) * 1e3)
+    return code, min(errors), max(errors)
+
+
 def worst_margins(found):
     """Worst margin of a stored 1 and of a stored 0, in mV."""
     ones = [margin for *_, stored, _, margin in found if stored]
@@ -87,11 +106,13 @@ def figures(record, schedule, vdd, folder=None):
     edge_margin, bitline_gap = timing.write_timing(record, schedule, vdd)
     found = midpoint_margins(record, schedule, vdd)
     one_margin, zero_margin = worst_margins(found)
+    code, ref_low, ref_high = trimmed_reference(record, schedule, vdd)
     if folder:
         write_bits_csv(os.path.join(folder, "pattern_bits.csv"), found)
     return {"bits_correct": correct, "ready_cycles": ready, "write_edge_margin_ns": edge_margin,
             "wbl_after_wwl_ns": bitline_gap, "swing1_low_mv": swing_low, "swing1_high_mv": swing_high,
-            "one_midpoint_margin_mv": one_margin, "zero_midpoint_margin_mv": zero_margin}
+            "one_midpoint_margin_mv": one_margin, "zero_midpoint_margin_mv": zero_margin,
+            "searched_code": code, "ref_error_low_mv": ref_low, "ref_error_high_mv": ref_high}
 
 
 if __name__ == "__main__":

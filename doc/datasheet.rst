@@ -118,7 +118,7 @@ One access takes one clock cycle. The rising edge registers CE, WE, the address 
    * - DOUT valid
      - before the next rising edge of the read cycle
    * - READY after the release of RST_N, search
-     - 15 rising edges
+     - 11 rising edges
    * - READY after the release of RST_N, TRIM_FORCE high
      - 1 rising edge
    * - TC0 to TC3
@@ -175,7 +175,7 @@ Each block's shortest testbench was also run once at the crossings of these rang
 Start-up trim
 -------------
 
-The release of RST_N starts the search. It writes row 0 with all zeros and row 1 with all ones, each with both replica groups at the same level, so that the amplifiers compare REF with lines that hold the replicas' own level and see the reference error alone. Each of the four code bits is then decided, most significant first, on a calibration read of row 0 and one of row 1 by the majority of the 32 amplifier outputs. A calibration read is a normal read with a half-step capacitor stepped on REF, so the successive approximation rounds to the nearest code. The amplifier outputs of each calibration read are taken into a capture register at the end of the read's cycle, so the reads of row 0 and row 1 go out back to back and a bit takes three cycles. READY rises 15 cycles after the release, and TC0 to TC3 show the code under test while the search runs.
+The release of RST_N starts the search. It writes row 0 with all zeros and row 1 with all ones, each with both replica groups at the same level. Each of the four code bits is then decided, most significant first, on a calibration read of row 0 by the majority of its 16 amplifier outputs: more than 8 clear the bit and a tie keeps it. Row 0 holds zeros in every cell, so its lines carry no cell current and the amplifiers compare REF with lines that hold the replicas' own level, whatever the cells' read current. Row 1 is written but not read by the search. A calibration read is a normal read with a half-step capacitor stepped on REF, so the successive approximation rounds to the nearest code. The amplifier outputs of each calibration read are taken into a capture register at the end of the read's cycle and counted in the next, so a bit takes two cycles. READY rises 11 cycles after the release, and TC0 to TC3 show the code under test while the search runs.
 
 The contents of rows 0 and 1 are lost at every reset with the search. They may be written once READY is high.
 

@@ -151,7 +151,7 @@ module clire_search_tb;
     if (conditioning[k]) begin
       bench_read_votes(4'd0, 8, 1'b1, 1'b0, ignored);
       cycles++;
-      if (procedure[k] == "present") begin
+      if (procedure[k] == "rows01") begin
         bench_read_votes(4'd1, 8, 1'b1, 1'b0, ignored);
         cycles++;
       end
@@ -165,7 +165,7 @@ module clire_search_tb;
       swapped = 0;
       bench_read_votes(4'd0, trial, 1'b1, 1'b0, votes0);
       cycles++;
-      if (procedure[k] == "present") begin
+      if (procedure[k] == "rows01") begin
         bench_read_votes(4'd1, trial, 1'b1, 1'b0, votes1);
         cycles++;
         too_high = votes0 + votes1 > 16;

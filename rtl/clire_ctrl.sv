@@ -23,30 +23,28 @@ module clire_ctrl (
 );
 
   localparam logic [4:0] OnesWrite = 5'd1;
-  localparam logic [4:0] LastStep = 5'd14;
+  localparam logic [4:0] LastStep = 5'd10;
 
   logic [4:0] step;
   logic [3:0] result;
   logic [3:0] probe;
-  logic [4:0] zero_votes;
   logic [15:0] sense_q;
 
   // search schedule
   // Step 0 writes row 0 with zeros and step 1 writes row 1 with ones, each
-  // with its replicas at the same level. From step 2 every bit takes three
-  // steps: launch a read of row 0, launch a read of row 1, count the votes
-  // of row 0. The first step of the next bit decides on the votes of both
-  // reads together, so the code is rounded once, by the half-step
-  // capacitor, and never again by a mean.
-  logic [1:0] phase;
-  logic cal_write, cal_read, count, decide, skip, busy;
+  // with its replicas at the same level. From step 2 every bit takes two
+  // steps: launch a read of row 0, then wait for its capture. The first
+  // step of the next bit decides on that read's votes alone, because its
+  // lines carry no cell current, while a read of row 1 compares the data
+  // cells with the replica cells and follows their mismatch.
+  logic phase;
+  logic cal_write, cal_read, decide, skip, busy;
 
   assign busy = !ready && !skip;
   assign skip = !ready && step == 5'd0 && trim_force;
   assign cal_write = busy && step < 5'd2;
-  assign cal_read = busy && step >= 5'd2 && step < LastStep && phase != 2'd2;
-  assign count = busy && step >= 5'd2 && phase == 2'd2;
-  assign decide = busy && step > 5'd2 && phase == 2'd0;
+  assign cal_read = busy && step >= 5'd2 && step < LastStep && !phase;
+  assign decide = busy && step > 5'd2 && !phase;
 
   // sense capture
   // The latched outputs of a read arrive about 16 ns after its rising edge
@@ -69,8 +67,8 @@ module clire_ctrl (
       ones = ones + 5'(sense_q[i]);
   end
 
-  // 32 amplifiers vote, a tie keeps the bit
-  assign too_high = 6'(zero_votes) + 6'(ones) > 6'd16;
+  // 16 amplifiers vote, a tie keeps the bit
+  assign too_high = ones > 5'd8;
 
   // successive approximation
   logic [3:0] decided, result_next, probe_next;
@@ -101,19 +99,16 @@ module clire_ctrl (
     if (!rst_n) begin
       ready <= 1'b0;
       step <= '0;
-      phase <= '0;
+      phase <= 1'b0;
       result <= '0;
       probe <= 4'b1000;
-      zero_votes <= '0;
     end else begin
       if (done)
         ready <= 1'b1;
       if (!ready)
         step <= step + 5'd1;
       if (busy && step >= 5'd2)
-        phase <= phase == 2'd2 ? 2'd0 : phase + 2'd1;
-      if (count)
-        zero_votes <= ones;
+        phase <= !phase;
       result <= result_next;
       probe <= probe_next;
     end
@@ -154,7 +149,7 @@ module clire_ctrl (
       cal <= cal_read;
 
       if (access)
-        row <= ready ? addr : {3'd0, step == OnesWrite || (cal_read && phase == 2'd1)};
+        row <= ready ? addr : {3'd0, step == OnesWrite};
 
       if (load && ready) begin
         data <= din;

@@ -81,9 +81,9 @@ def add_latch(record, bit=15, delay=0.3e-9):
     return record
 
 
-# the search of the control logic: a read of row 0 and one of row 1 for each bit, READY at the 15th edge
-SEARCH = {4: 0, 5: 1, 7: 0, 8: 1, 10: 0, 11: 1, 13: 0, 14: 1}
-READY_CYCLE = 16
+# the search of the control logic: a read of row 0 for each bit, READY at the 11th edge
+SEARCH = {4: 0, 6: 0, 8: 0, 10: 0}
+READY_CYCLE = 12
 
 
 def flip_bit(record, schedule, tag, bit):

@@ -6,7 +6,7 @@ from clire_meas import pattern, stimulus, waves
 VDD = 1.8
 
 
-def ideal(schedule, latency=16e-9, ready_cycle=15, flip=None):
+def ideal(schedule, latency=16e-9, ready_cycle=11, flip=None):
     """Outputs as the macro should give them: each read's word from latency after its edge, held to the next read."""
     time = np.arange(0, schedule.end, 0.1e-9)
     dout = np.zeros((16, time.size))
@@ -25,7 +25,7 @@ def ideal(schedule, latency=16e-9, ready_cycle=15, flip=None):
 
 def test_all_correct():
     schedule = stimulus.pattern()
-    assert pattern.bits_correct(ideal(schedule), schedule, VDD) == (512, 15)
+    assert pattern.bits_correct(ideal(schedule), schedule, VDD) == (512, 11)
 
 
 def test_one_wrong_bit_in_either_pattern():
@@ -117,3 +117,22 @@ def test_midpoint_margins_find_a_weak_one_beyond_the_midpoint():
 def test_worst_margins_need_both_levels():
     with pytest.raises(waves.WaveError):
         pattern.worst_margins([(3, 0, bit, 1, 1, 100.0) for bit in range(16)])
+
+
+def test_trimmed_reference_gives_the_code_and_the_shared_ref_against_the_midpoint():
+    import macro_record
+    schedule = stimulus.pattern()
+    expected = {cycle: word for cycle, _, word in schedule.reads()}
+    first = schedule.first_access()
+
+    def levels(index):
+        word = expected.get(index, 0)
+        bitlines = {bit: VDD - (0.30 if word >> bit & 1 else 0.01) for bit in range(16)}
+        shift = -0.025 if index < first + 20 else 0.012
+        return (VDD - 0.01, VDD - 0.30, VDD - 0.155 + shift, bitlines, word)
+
+    record = macro_record.build(schedule, levels, codes=lambda index: 8 if index < first - 2 else 5,
+                                ready_cycle=first - 1)
+    code, low, high = pattern.trimmed_reference(record, schedule, VDD)
+    assert code == 5
+    assert low == pytest.approx(-25, abs=0.5) and high == pytest.approx(12, abs=0.5)

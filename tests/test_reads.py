@@ -109,7 +109,8 @@ def test_reference_prints_the_searched_code_and_both_reads():
     assert found["searched_code"] == 7
     assert found["later_signed_mv"] == pytest.approx(found["trimmed_signed_mv"], abs=0.1)
     assert found["later_minus_judged_mv"] == pytest.approx(0, abs=0.1)
-    assert [found[f"cal{number}_row"] for number in range(1, 9)] == [0, 1] * 4
+    assert [found[f"cal{number}_row"] for number in range(1, 5)] == [0] * 4
+    assert "cal5_row" not in found
 
 
 def test_reference_fails_on_a_wrong_judged_word():

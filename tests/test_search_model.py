@@ -106,9 +106,9 @@ def test_detectors_resize_the_half_step():
     assert found["halfstep_d"] == pytest.approx(7.94 / 2)
     assert found["halfstep_centre"] == pytest.approx(7.94 / 2 - 10.0)
     # sized at tt, the capacitor follows the step but not the offset of ff_hot
-    assert found["stored0_centre_tt"] == pytest.approx(5.37 + 7.94 / 7.97 * (7.97 / 2 - 3.8 - 5.35))
+    assert found["halfstep_centre_tt"] == pytest.approx(5.37 + 7.94 / 7.97 * (7.97 / 2 - 3.8 - 5.35))
     tt = {name: drop for name, _, drop, _, _ in model.detectors(values, "tt")}
-    assert tt["stored0_centre_tt"] == pytest.approx(tt["stored0_centre"])
+    assert tt["halfstep_centre_tt"] == pytest.approx(tt["halfstep_centre"])
 
 
 # Icarus output
@@ -134,7 +134,7 @@ def test_output_parses():
     lambda lines: lines[:3] + lines[4:],
     lambda lines: lines[:2] + ["VVP ERROR: stray"] + lines[2:],
     lambda lines: [line.replace("result 2 present 7", "result 2 present 16") for line in lines],
-    lambda lines: [line.replace("result 1 stored0 7 1.000000e-03", "result 1 stored0 7 x") for line in lines],
+    lambda lines: [line.replace("result 1 rows01 7 1.000000e-03", "result 1 rows01 7 x") for line in lines],
 ])
 def test_output_garbled_fails(edit):
     with pytest.raises(model.SearchModelError):
@@ -153,10 +153,10 @@ def test_summary_checks():
     with pytest.raises(model.SearchModelError):
         model.summarize("tt", values["tt"], rows, DETECTOR_LIST, results, lengths)
     results, lengths = model.parse_output(result_lines(30), DETECTOR_LIST, 30)
-    lengths["stored0"] = 65
+    lengths["rows01"] = 65
     with pytest.raises(model.SearchModelError):
         model.summarize("tt", values["tt"], rows, DETECTOR_LIST, results, lengths)
-    lengths["stored0"] = 64
+    lengths["rows01"] = 64
     rows[1]["untrimmed"] = 8.6
     with pytest.raises(model.SearchModelError):
         model.summarize("tt", values["tt"], rows, DETECTOR_LIST, results, lengths)
@@ -272,8 +272,8 @@ def test_ideal_search_lands_on_the_best_code(tmp_path):
         assert len(entry["best_codes"]) >= 4
         assert entry["normal"]["max"] <= 4.0 + 1e-6
         assert entry["cycles"] <= 64
-    assert found["present"]["cycles"] == 15
-    assert found["stored0"]["cycles"] == 11
+    assert found["present"]["cycles"] == 11
+    assert found["rows01"]["cycles"] == 15
 
 
 def test_shared_offset_moves_the_search_one_code(tmp_path):
@@ -281,9 +281,9 @@ def test_shared_offset_moves_the_search_one_code(tmp_path):
     terms["tt"].update(offset_shift_mv=8.0, untrimmed_mean_mv=7.0, untrimmed_sigma_mv=1.0)
     found = icarus_run(tmp_path, terms)
     # the shift adds a whole step to the decision point unless the half step takes it back
-    for name in ("present", "present_copy", "condition", "stored0", "halfstep_d", "swap", "swap_d"):
+    for name in ("present", "present_copy", "condition", "rows01", "halfstep_d", "swap", "swap_d"):
         assert found[name]["distances"] == {1: 30}, name
-    for name in ("halfstep_centre", "stored0_centre", "stored0_centre_condition"):
+    for name in ("halfstep_centre", "halfstep_centre_tt", "halfstep_centre_condition"):
         assert found[name]["distances"] == {0: 30}, name
 
 
@@ -293,7 +293,7 @@ def test_swapped_read_turns_the_offset(tmp_path):
     found = icarus_run(tmp_path, terms)
     # a tie keeps the bit, so with identical amplifiers the swapped pair decides at the positive threshold
     assert found["present"]["distances"] == {-1: 30}
-    assert found["stored0"]["distances"] == {-1: 30}
+    assert found["rows01"]["distances"] == {-1: 30}
     assert found["swap"]["distances"] == {1: 30}
 
 
@@ -308,16 +308,16 @@ def test_first_reads(tmp_path):
     terms["tt"].update(judged_mean_mv=0.0, first_cal_mv=-8.0, untrimmed_mean_mv=5.0)
     found = icarus_run(tmp_path, terms)
     assert found["present"]["distances"] == {1: 30}
-    assert found["stored0"]["distances"] == {1: 30}
+    assert found["rows01"]["distances"] == {1: 30}
     assert found["condition"]["distances"] == {0: 30}
-    assert found["stored0_centre_condition"]["distances"] == {0: 30}
+    assert found["halfstep_centre_condition"]["distances"] == {0: 30}
 
-    # and a step high clears it where the best code is 8, unless the second read of the bit ties the vote
+    # and a step high clears it where the best code is 8, unless the row-1 read of the bit ties the vote
     terms["tt"].update(first_cal_mv=8.0, untrimmed_mean_mv=-1.0)
     found = icarus_run(tmp_path, terms)
-    assert found["stored0"]["distances"] == {-1: 30}
-    assert found["stored0_centre_condition"]["distances"] == {0: 30}
-    assert found["present"]["distances"] == {0: 30}
+    assert found["present"]["distances"] == {-1: 30}
+    assert found["halfstep_centre_condition"]["distances"] == {0: 30}
+    assert found["rows01"]["distances"] == {0: 30}
     assert found["swap_d"]["distances"] == {0: 30}
 
 

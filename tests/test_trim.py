@@ -6,10 +6,10 @@ import macro_record
 from macro_record import READY_CYCLE, SEARCH, VDD
 
 # the code that each calibration read of the synthetic search shows, 8, 4 or 12, and so on
-CAL_CODES = {4: 8, 5: 8, 6: 8, 7: 4, 8: 4, 9: 4, 10: 6, 11: 6, 12: 6, 13: 5, 14: 5, 15: 5}
+CAL_CODES = {4: 8, 5: 8, 6: 4, 7: 4, 8: 6, 9: 6, 10: 5, 11: 5}
 
 
-def make(schedule, best=5, step=7.5, searched=6, cal_offset=-4.0, steps=None, votes=5, row1_lines=0.0):
+def make(schedule, best=5, step=7.5, searched=6, cal_offset=-4.0, steps=None, votes=5):
     forced = {index: cycle.code for index, cycle in enumerate(schedule.cycles) if cycle.force}
 
     def codes(index):
@@ -29,9 +29,8 @@ def make(schedule, best=5, step=7.5, searched=6, cal_offset=-4.0, steps=None, vo
         error = error_at(code) * 1e-3
         if index in SEARCH:
             word = (1 << votes) - 1
-            level = 1.78 if SEARCH[index] == 0 else 1.2
-            line = level + (row1_lines * 1e-3 if SEARCH[index] == 1 else 0)
-            bitlines = {bit: line for bit in range(16)}
+            level = 1.78
+            bitlines = {bit: level for bit in range(16)}
             return (level, level, level + error + cal_offset * 1e-3, bitlines, word)
         word = stimulus.WORD
         bitlines = {bit: 1.2 if word >> bit & 1 else 1.78 for bit in range(16)}
@@ -58,13 +57,14 @@ def test_known_search_and_sweep():
 def test_calibration_reads_are_recorded_in_order():
     schedule = stimulus.trim()
     found = trim.figures(make(schedule, cal_offset=-4.0, votes=5), schedule, VDD)
-    assert [found[f"cal{number}_row"] for number in range(1, 9)] == [0, 1] * 4
-    assert [found[f"cal{number}_code"] for number in range(1, 9)] == [8, 8, 4, 4, 6, 6, 5, 5]
+    assert [found[f"cal{number}_row"] for number in range(1, 5)] == [0] * 4
+    assert [found[f"cal{number}_code"] for number in range(1, 5)] == [8, 4, 6, 5]
+    assert "cal5_row" not in found
     assert found["cal1_votes"] == 5
     # e_cal at code 8 is the sweep's error there plus the offset of the calibration read
     assert found["cal1_error_mv"] == pytest.approx(7.5 * 3 - 4.0, abs=0.3)
     assert found["cal1_d_mv"] == pytest.approx(4.0, abs=0.3)
-    assert "cal2_d_mv" not in found
+    assert found["cal2_d_mv"] == pytest.approx(4.0, abs=0.3)
     assert found["cal1_input_sigma_mv"] == pytest.approx(0, abs=0.1)
     assert found["cal1_line_mean_mv"] == pytest.approx(0, abs=0.1)
 
@@ -145,7 +145,7 @@ def test_calibration_csv(tmp_path):
     reads.write_calibration_csv(tmp_path / "reads.csv", found)
     lines = (tmp_path / "reads.csv").read_text().splitlines()
     assert lines[0] == "read,cycle,row,code,bit,input_mv,line_mv,vote"
-    assert len(lines) == 1 + 8 * 16
+    assert len(lines) == 1 + 4 * 16
     assert lines[1].startswith("1,4,0,8,0,") and lines[1].endswith(",1")
     assert lines[4].endswith(",0")
 
@@ -155,11 +155,3 @@ def test_deck_saves_what_the_post_reads():
     for name in ["ready", "tc3", "xdut.rwl0", "xdut.rwl1", "xdut.rwl5", "xdut.xsense15.gn", "dout15"]:
         assert f"v({name})" in text
     assert ".include slice.inc" in text and "trim.spice" in text
-
-
-def test_row_one_lines_against_the_halves_signed():
-    schedule = stimulus.trim()
-    for shift in (-8.0, 12.0):
-        found = trim.figures(make(schedule, row1_lines=shift), schedule, VDD)
-        assert found["cal2_line_mean_mv"] == pytest.approx(shift, abs=0.2)
-        assert found["cal1_line_mean_mv"] == pytest.approx(0, abs=0.2)

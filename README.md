@@ -50,7 +50,7 @@ The array, with its precharge row, replicas and timing column, is drawn in Magic
 | TC0 to TC3 | output | 4 | trim code in use |
 | VDD, VSS | supply | | 1.62 to 1.98 V |
 
-Rows 0 and 1 are overwritten by the start-up search. A read issued in one cycle is sensed in the low phase of that cycle. The search writes row 0 with all zeros and row 1 with all ones, each with its replicas at the same level, and then decides each of the four code bits on a read of row 0 and a read of row 1 together, by the majority of the 32 amplifier outputs. The half-step capacitor in every calibration read makes the search round to the nearest code, and no mean of two codes rounds it a second time. The amplifier outputs of each calibration read are taken into a capture register at the end of the read's own cycle and counted in the next, so the reads of row 0 and row 1 go out back to back, one bit takes three cycles and the search ends 15 cycles after the reset release.
+Rows 0 and 1 are overwritten by the start-up search. A read issued in one cycle is sensed in the low phase of that cycle. The search writes row 0 with all zeros and row 1 with all ones, each with its replicas at the same level, and then decides each of the four code bits on a calibration read of row 0 alone, by the majority of its 16 amplifier outputs (more than 8 clear the bit, a tie keeps it). Row 0's lines carry no cell current, so its votes follow the reference and the amplifiers, while a read of row 1 would compare the data cells with the replica cells and follow their mismatch. Row 1 is written but not read by the search. The half-step capacitor in every calibration read makes the search round to the nearest code. The amplifier outputs of each calibration read are taken into a capture register at the end of the read's own cycle and counted in the next, so one bit takes two cycles and the search ends 11 cycles after the reset release.
 
 In ngspice the control logic runs in Icarus through d_cosim. The Icarus interface of d_cosim carries each port in one 32-bit word, so the 45 inputs and 34 outputs are split over two input and two output vectors, each in declaration order. Every pin passes one real inverter on each side of its bridge, and every bridge has an explicit delay and edge.
 
@@ -189,7 +189,7 @@ ngspice prints its analysis time and peak size at the end of every run (`rusage`
 | refgen | 5 corners | 0.18 (one run at tt) | small |
 | array (clire_array.toml) | 2 supplies, with DRC and LVS | 0.7 | small |
 
-The pattern, read access and power benches run with device bypass, xtrtol 3 and reltol 2e-3, the retention bench with bypass and xtrtol 3, and the reference bench with bypass at the XSPICE default of xtrtol 1, because its figure sits on the isolation kick. The trim bench runs at xtrtol 1 and a relative tolerance of 1e-4 without bypass, where trapezoidal and Gear integration agree within 0.2 mV on its sweep and calibration reads, and its transient operating point is held to 100 ns (the comparisons behind these settings are in the design failures). The power bench starts at the forced reset code, the search takes three cycles a bit, and a mismatch sample of the offset bench runs the fresh and calibration levels on eight amplifiers.
+The pattern, read access and power benches run with device bypass, xtrtol 3 and reltol 2e-3, the retention bench with bypass and xtrtol 3, and the reference bench with bypass at the XSPICE default of xtrtol 1, because its figure sits on the isolation kick. The trim bench runs at xtrtol 1 and a relative tolerance of 1e-4 without bypass, where trapezoidal and Gear integration agree within 0.2 mV on its sweep and calibration reads, and its transient operating point is held to 100 ns (the comparisons behind these settings are in the design failures). The power bench starts at the forced reset code, the search takes two cycles a bit, and a mismatch sample of the offset bench runs the fresh and calibration levels on eight amplifiers.
 
 The whole `.ci/run` on a clean clone of commit 0eff01b, with ../shared beside it and an empty HOME, took 43 min 6 s of wall time and 298.5 CPU minutes (295.9 user and 2.6 system) on this 8-core machine, against 225 CPU minutes at commit 881ede2. An earlier clean-clone run of the same benches at commit 1052b90 took 38 min 12 s and 277 CPU minutes, with the trim bench at 10.7 to 11.8 CPU minutes a run, so the CPU time moves by about 8% with the machine's load. The whole misses the plan's 180 CPU minutes, and the trim bench's runs miss the 12 CPU minutes of a bench run in the later run. The trim bench on the slice at a relative tolerance of 1e-4 costs 57 to 71 CPU minutes against 31 for the former bench, the offset bench with eight amplifiers at two levels 53 to 54 against 9, and the 30 reference samples 68 to 71. A 2-core machine would need about 150 minutes of CPU on each core, beyond CI's 120 minutes. A macro run holds about 2.05 GB, so a machine with 24 GB must not run more than about nine at once.
 
