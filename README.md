@@ -163,7 +163,7 @@ The logic bench (`tb/clire_ctrl_tb.sv`, run by `clire_meas/logic.py`) places `cl
 
 A row that the search or an interrupted write may have changed is not compared until it is written again. Every run ends with a summary line, and any other line, a missing summary, a compile error or a run that exceeds 3000 cycles makes the bench exit non-zero.
 
-The reset test (`tb/clire_ctrl_reset_tb.sv`) holds `clire_ctrl` alone in reset with every input and the clock unknown, then with the clock running and the other inputs unknown up to the first edge, then through 16 resets at fixed-seed random inputs at points in and after the search. It counts the output bits that are X or Z in any sample during or after reset. The planted fault `tests/faults/trim_from_current_state.patch` loads the trim register from the search state instead of its next value, and the bench counts 308 failures on it (codes two or more from the best in 32 of the 65 runs, and TC changing after READY). Two other slips, each applied to a copy of the logic while the search still took four cycles a bit and run through the whole sweep with the same tt parameters, were not caught. A tie of 16 votes counted as too high occurs in no run. Writes left enabled before READY reach only rows 0 and 1 with the search's own data, which the search then rewrites.
+The reset test (`tb/clire_ctrl_reset_tb.sv`) holds `clire_ctrl` alone in reset with every input and the clock unknown, then with the clock running and the other inputs unknown up to the first edge, then through 16 resets at fixed-seed random inputs at points in and after the search. It counts the output bits that are X or Z in any sample during or after reset. The planted fault `tests/faults/trim_from_current_state.patch` loads the trim register from the search state instead of its next value, and the bench counts 337 failures on it (codes two or more from the best in 41 of the 65 runs, and TC changing after READY). Two other slips, each applied to a copy of the logic while the search still took four cycles a bit and run through the whole sweep with the same tt parameters, were not caught. A tie of 8 votes counted as too high, applied to a copy of the present logic, gave no failure, so the bench does not see which way a tie goes. Writes left enabled before READY reach only rows 0 and 1 with the search's own data, which the search then rewrites.
 
 The parameters that the model function writes set offset_sigma to 0, so the bench runs with ideal amplifiers and the searched code equals the best code in every run.
 
