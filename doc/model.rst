@@ -224,17 +224,17 @@ The best code is the one whose later normal read lies closest to the replica mid
    * - Procedure
      - Reads for each bit
      - The bit is cleared when
-   * - rtl (the control logic), present (its behavioural copy)
-     - row 0, row 1
-     - more than 16 of 32 outputs are 1
-   * - stored0
+   * - rtl (the control logic), stored0 (its behavioural copy)
      - row 0
      - more than 8 of 16 outputs are 1
+   * - rows01 (the former control logic)
+     - row 0, row 1
+     - more than 16 of 32 outputs are 1
    * - swap
      - row 0, row 0 with swapped inputs
      - more than 16 of 32 outputs are 1
 
-A conditioning read is a read of row 0 (and of row 1 for the present procedure) at code 8 before bit 3, whose votes are ignored. Every procedure writes rows 0 and 1 first and spends one cycle counting each bit's votes, as the control logic does, and prints its cycles to READY. The behavioural copy of the present detector must give the control logic's code in every sample, and the core's later read must equal e_norm at the searched code, or the run fails. The record gives, for each corner and detector, the searched minus the best code, the percentiles of the error after the trim, its count above 15 mV, and the worst of 30: the largest magnitude of each consecutive group of 30 samples, as their median, their worst and the share of groups above 15 mV.
+A conditioning read is a read of row 0 (and of row 1 for rows01) at code 8 before bit 3, whose votes are ignored. Every procedure writes rows 0 and 1 first and spends one cycle counting each bit's votes, as the control logic does, and prints its cycles to READY. The behavioural copy of the present detector must give the control logic's code in every sample, and the core's later read must equal e_norm at the searched code, or the run fails. The record gives, for each corner and detector, the searched minus the best code, the percentiles of the error after the trim, its count above 15 mV, and the worst of 30: the largest magnitude of each consecutive group of 30 samples, as their median, their worst and the share of groups above 15 mV.
 
 A CSV of transistor samples (columns sample, corner, searched_code, best_code, trimmed_signed_mv and untrimmed_signed_mv) is compared, code by code, with the model's present detector at the same corner. ``doc/search/transistor_samples.csv`` is taken when it exists. Until then ``doc/search/mismatch_inferred.csv`` stands in, which ``python3 -m clire_meas.search_model infer`` derives from the mismatch record by inferring each sample's codes from its trimmed and untrimmed errors.
 
