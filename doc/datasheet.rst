@@ -234,7 +234,7 @@ Every plot is written by ``scripts/plots.py`` and repeated with ``make plots``, 
 
 .. figure:: plots/retention.png
 
-   Worst read margin against hold time at ff_hot for both supplies, from the model testbench (``make plots-retention``). The solid lines are the transistors' hold run (schematic cells with the drawn array's wiring, one word's columns, the replicas and the share at code 8) and the dashed lines the behavioural model with its parameters from block simulations at the same corner and supply. Retention is where a curve crosses the 50 mV line: 883 us (transistors) and 835 us (model) at 1.62 V, 1444 us and 1489 us at 1.98 V. The hold run reads at code 8 with no search. At 1.62 V its curves start about 40 mV above the 141.5 mV that the macro's retention bench keeps after 10 us on the extracted array, so its retention time is likely longer than the macro's. That difference has not been traced.
+   Worst read margin against hold time at ff_hot for both supplies, from the model testbench (``make plots-retention``). The solid lines are the transistors' hold run (schematic cells with the drawn array's wiring, one word's columns, the replicas and the share at code 8) and the dashed lines the behavioural model with its parameters from block simulations at the same corner and supply. Retention is where a curve crosses the 50 mV line: 433 us (transistors) and 403 us (model) at 1.62 V, 752 us and 769 us at 1.98 V. The hold run reads at code 8 with no search. Its first reads come after 100 us (1.62 V) and 192 us (1.98 V), so the plot does not show the 10 us point that the macro's retention testbench takes on the extracted array (153.4 mV at 1.62 V).
 
 The histograms of the reference error and the latch offset are drawn from the 200-sample record of ``make mismatch``, run once on the design of the clean-clone CI run (commit a22a02b), before the cell's write device was widened, with the offset testbench of that time, whose single amplifier carried loads from before the develop loads. After the trim the reference error lies between 0.07 and 26.5 mV, and 23 of the 200 samples exceed 15 mV. At the reset code it lies between 4.1 and 10.8 mV. The errors after the trim fall into clusters about one trim step apart, near 1, 9, 17 and 25 mV. That fits a search that ends one code below the reset code in some samples, at the reset code in others, and one or two codes above it in the rest, but the reference testbench does not print the searched code. The latch offset sigma is 11.1 mV. The figures of every sample are in ``doc/mismatch``.
 
