@@ -230,3 +230,8 @@ The landed macro was reviewed with the trim bench's waveforms at tt, on nominal 
      - The benches' start-up wait was a fixed 16 cycles, so a longer search would leave them judging a row that was never written.
      - The wait follows the control logic's last search step, and every macro bench fails on READY low at its first access or on a wrong judged word.
      - Tests of every macro bench's post script with READY late and with a wrong judged word. Closed.
+   * - LM2
+     - serious
+     - At fs_hot with mismatch, row-1 votes that followed the cells took the search to code 5, REF 17 to 23 mV low.
+     - Decide on row-0 reads alone.
+     - pattern_mismatch_hot prints the code and REF. reference_error and trim_code stay open.

@@ -81,6 +81,9 @@ Reset devices fought returning plates
 Stored 1s read as 0 at ss_cold with mismatch
    With the kit's mismatch on the whole macro at ss_cold (pattern bench, extracted array, seeds 1 and 2, project row pattern_mismatch) the macro read 508 and 497 of 512 bits. Every lost bit was a stored 1, and the worst lay 12.6 and 18.2 mV beyond its row's replica midpoint, where no trim code reads it, against 96.1 mV on its own side with nominal devices. A written 1 ends on the subthreshold tail of MW, so it follows MW's threshold almost one for one, and at 0.42/0.20 MW has the kit's widest threshold spread. A scratch Monte Carlo of 200 lone cells at ss_cold with ideal wordline edges (not kept) wrote 0.817 V with a sigma of 33 mV, and their read current spread with a sigma of 24 % (the weakest at 0.49 of the mean). With the storage node forced the read current spread 4.2 %, so MS and MR add little. At 0.63/0.30 the same run wrote 0.841 V with a sigma of 13 mV and a current sigma of 9.2 %. The larger channel of MW then left a written 0 at -0.18 V when the wordline fell as fast as before, and that 0 rose 162 mV in 10 us at ff_hot and 1.98 V against 100 mV (cell bench, at 0.63/0.35). The write wordlines therefore have their own driver, clire_wwldrv, whose weak pull-down (0.42/0.8) lets a wordline fall from 90 to 10 % in 1.3 ns at ff_hot and 1.6 ns at ss_cold (0.45 ns before), so the channel charge drains to WBL. A written 0 now starts at -0.08 V and rises 77 mV. With the slower fall the replica bitlines moved 0.06 to 0.8 ns before the wordline was low, so the replica write window now closes six long stages after the pulse instead of two. The cell is 2.61 um wide instead of 2.40 um. On the redrawn and extracted array both seeds read 512 bits, and the worst stored 1 keeps 55.3 and 45.6 mV on its side (108.0 mV with nominal devices), while read access at ss_cold improves from 5.85 to 5.57 ns because the higher 1 reads faster (clean-clone CI of commit c76f35b).
 
+Search walked its code away under mismatch (SR2)
+   The search decided each bit on a read of row 0 and one of row 1, by more than 16 of 32 votes. A row-1 read compares the data cells of row 1 with its replica cells, so its votes follow the cells' read current and not the reference. With the kit's mismatch on the whole macro at fs_hot (pattern bench, extracted array with the mended cell, ``signoff sim signoff/clire.toml pattern --corner fs_hot --samples 2``) it ended on code 5 with seed 2, where the shared REF sat 16.9 to 22.6 mV below the replica midpoints of the checked reads, on code 9 with seed 1 (+8.9 to +10.2 mV) and on code 12 with nominal devices (+29.3 to +31.3 mV, where the trim bench at its tighter tolerance finds 8). Every run still read 512 bits, because the mended cell keeps the stored 1s clear of the midpoint. The search now decides each bit on a calibration read of row 0 alone, whose lines carry no cell current, by more than 8 of its 16 votes, in two cycles a bit, and READY rises 11 cycles after the release. On the same three runs it ends on code 8 (+1.9 to +3.3 mV), 6 (seed 1, -15.5 to -10.0 mV) and 10 (seed 2, +15.4 to +17.2 mV). The error that is left follows the sixteen amplifiers' offsets at the calibration level (SR3), which this change does not address.
+
 Layout
 ------
 
@@ -218,7 +221,7 @@ Trim sweep scattered at the default relative tolerance (SR6, RR2)
 
    The repeats are codes 7 and 8 read again minus their first reads, in mV. The trapezoidal run with a 10 ps ceiling stopped at tt with timestep too small on the supply branch at the first write, with the damping factor xmu at 0.49 as at its default. At a relative tolerance of 1e-4 without bypass, trapezoidal and Gear integration agree within 0.17 mV at every code of the sweep, on every calibration read's error and mean input, and on d at each code that the search visits, at both corners, so these figures are converged to within the 0.5 mV that the plan allows. Bypass at 1e-4 kept the sweep within 0.3 mV but moved the first calibration read's mean input by 1.0 mV at tt, so the bench runs without it. The settings at 1e-3 that looked converged by their step ceiling were not: Gear with a 10 ps ceiling still read code 8 again 2.5 mV apart at ff_hot. The converged sweep moves the best code at ff_hot from 7 to 6 (codes 6 and 7 at -2.5 and +4.5 mV), while the search keeps 8, so trim_code is missed there (see the per-read records below).
 
-Per-read records of the present search (SR1 to SR4)
+Per-read records of the former search (SR1 to SR4)
    The trim and reference benches now print every calibration read of the search (its row, code, votes, reference error, the mean and sigma of the sixteen amplifiers' inputs at latch enable, and the mean of the data lines against the halves' midpoint at the share), and the trim bench prints d at each code that a row-0 read visits. On nominal devices every calibration read votes 0 or 16, so the search is decided by the first pair of reads. At code 8 row 0 votes 0 and row 1 votes 16, the tie keeps the bit, and every later pair votes 32, so the search ends on 8 at every corner (converged trim bench, ``signoff sim signoff/clire.toml trim`` at each corner with no mismatch):
 
    ========  ========  =========  ==============  ==============  ===============  =================  ===========
