@@ -117,6 +117,8 @@ One access takes one clock cycle. The rising edge registers CE, WE, the address 
      - after the falling edge
    * - DOUT valid
      - before the next rising edge of the read cycle
+   * - DOUT load, testbenches
+     - 10 fF on each pin
    * - READY after the release of RST_N, search
      - 11 rising edges
    * - READY after the release of RST_N, TRIM_FORCE high

@@ -52,7 +52,7 @@ The array, with its precharge row, replicas and timing column, is drawn in Magic
 
 Rows 0 and 1 are overwritten by the start-up search. A read issued in one cycle is sensed in the low phase of that cycle. The search writes row 0 with all zeros and row 1 with all ones, each with its replicas at the same level, and then decides each of the four code bits on a calibration read of row 0 alone, by the majority of its 16 amplifier outputs (more than 8 clear the bit, a tie keeps it). Row 0's lines carry no cell current, so its votes follow the reference and the amplifiers, while a read of row 1 would compare the data cells with the replica cells and follow their mismatch. Row 1 is written but not read by the search. The half-step capacitor in every calibration read makes the search round to the nearest code. The amplifier outputs of each calibration read are taken into a capture register at the end of the read's own cycle and counted in the next, so one bit takes two cycles and the search ends 11 cycles after the reset release.
 
-In ngspice the control logic runs in Icarus through d_cosim. The Icarus interface of d_cosim carries each port in one 32-bit word, so the 45 inputs and 34 outputs are split over two input and two output vectors, each in declaration order. Every pin passes one real inverter on each side of its bridge, and every bridge has an explicit delay and edge.
+In ngspice the control logic runs in Icarus through d_cosim. The Icarus interface of d_cosim carries each port in one 32-bit word, so the 45 inputs and 34 outputs are split over two input and two output vectors, each in declaration order. Every pin passes one real inverter on each side of its bridge, and every bridge has an explicit delay and edge. `spice/clire_logic.spice` names the compiled logic as `$ROOT/build/logic/clire_ctrl_cosim.vvp`. signoff sets `$ROOT` to the project's root, and any other ngspice run needs that path written out, or the logic stays idle with READY low.
 
 ## Read timing
 
@@ -75,7 +75,7 @@ Rows of the specification:
 | retention_margin, 10 us | at least 50 mV | 153.4 mV (1.62 V), 190.5 mV (1.98 V) | ff_hot | extracted array, retention bench | yes |
 | retention_bits | 16 bits | 16 at both supplies | ff_hot | same | yes |
 | retention_margin_20us (stretch) | at least 50 mV | 153.4 mV (1.62 V), 195.0 mV (1.98 V) | ff_hot | same | yes |
-| read_access | at most 6 ns (4 ns stretch) | 5.57 ns | ss_cold | extracted array, read access bench | yes (stretch no) |
+| read_access | at most 6 ns (4 ns stretch) | 5.57 ns (DOUT load, testbenches: 10 fF on each pin) | ss_cold | extracted array, read access bench | yes (stretch no) |
 | reference_error | at most 15 mV in 30 samples | 0.09 to 16.5 mV, 1 sample above 15 mV | tt | schematic slice with the extracted wiring, reference bench | no |
 | reference_error_untrimmed (printed) | none | 5.06 to 10.55 mV | tt | same | |
 | latch_offset_sigma (printed) | none | 14.68 mV (12.0 mV without sample 30) | tt | schematic, offset bench with the macro's loads over 30 samples | |
