@@ -79,7 +79,7 @@ Rows of the specification:
 | reference_error | at most 15 mV in 30 samples | 0.09 to 16.5 mV, 1 sample above 15 mV | tt | schematic slice with the extracted wiring, reference bench | no |
 | reference_error_untrimmed (printed) | none | 5.06 to 10.55 mV | tt | same | |
 | latch_offset_sigma (printed) | none | 14.68 mV (12.0 mV without sample 30) | tt | schematic, offset bench with the macro's loads over 30 samples | |
-| trim_settle | at most 64 cycles | 15 cycles | every corner | schematic slice with the extracted wiring, trim bench | yes |
+| trim_settle | at most 64 cycles | 11 cycles | every corner | schematic slice with the extracted wiring, trim bench | yes |
 | trim_code | at most 1 code | 0 (ss_cold), 1 (tt, sf_cold, fs_hot), 2 (ff_hot) | every corner | same | no (ff_hot) |
 | power | at most 0.6 mW | 0.206 mW | tt | extracted array, power bench, control logic in Icarus | yes |
 | model_retention | at most 20% | 6.9% (1.62 V), 2.4% (1.98 V) | ff_hot | model against a schematic hold run with the extracted wiring, model bench | yes |
@@ -122,7 +122,7 @@ The project's own rows, which hold the budgets of the design reviews:
 
 The four planted faults are caught in the same run: the half step reset to VSS (refgen_half_step), the trim register loaded from the search state (logic_bench), the cell's write device drawn as the kit's native device (model_retention_time) and an open on the replica-0 read bitline of the layout (LVS of `signoff/clire_array.toml`).
 
-Other figures against the plan's budgets: storage node 5.6 fF (ss_cold) to 6.0 fF (ff_hot) (cell bench), develop 2.84 ns, RWL fall to SAE 2.06 ns and SAE to latched data 0.62 ns (read access bench, ss_cold), search length 15 cycles to READY, and the array at 3203.5 um², 12.5 um² a bit.
+Other figures against the plan's budgets: storage node 5.6 fF (ss_cold) to 6.0 fF (ff_hot) (cell bench), develop 2.84 ns, RWL fall to SAE 2.06 ns and SAE to latched data 0.62 ns (read access bench, ss_cold), search length 11 cycles to READY, and the array at 3203.5 um², 12.5 um² a bit.
 
 Rows that are not met, and parts that are not built, are listed in `signoff/pending` with their figures.
 
