@@ -126,7 +126,7 @@ One access takes one clock cycle. The rising edge registers CE, WE, the address 
    * - TC0 to TC3
      - updated on every rising edge
 
-At ss_cold the read wordline rises 11.0 ns after the rising edge of the read cycle and DOUT15 crosses VDD/2 about 16.8 ns after it, which leaves 3.2 ns before the next edge (read access testbench, extracted array with schematic periphery, ``signoff sim signoff/clire.toml read_access --corner ss_cold --samples 0``, the run of the read plot below). Note that the write pulse end and the read access time are rows of the results. RST_N acts asynchronously, so its release must be kept away from the rising edge of CLK. The testbenches hold it low for two cycles and release it 5 ns after a rising edge.
+At ss_cold the read wordline rises 11.0 ns after the rising edge of the read cycle and DOUT15 crosses VDD/2 about 16.5 ns after it, which leaves 3.5 ns before the next edge (read access testbench, extracted array with schematic periphery, ``signoff sim signoff/clire.toml read_access --corner ss_cold --samples 0``, the run of the read plot below). Note that the write pulse end and the read access time are rows of the results. RST_N acts asynchronously, so its release must be kept away from the rising edge of CLK. The testbenches hold it low for two cycles and release it 5 ns after a rising edge.
 
 Retention
 ---------
@@ -228,7 +228,7 @@ Every plot is written by ``scripts/plots.py`` and repeated with ``make plots``, 
 
 .. figure:: plots/trim.png
 
-   Reference error against the trim code at tt (trim testbench on the schematic slice with the extracted wiring at a relative tolerance of 1e-4, ``signoff sim signoff/clire.toml trim --corner tt --samples 0``, drawn by ``scripts/plots.py trim``). Each point is a read of row 5 at a forced code. The square is the first read after the write at the searched code and the triangle the read after it, 9.35 and 7.14 mV. The search lands on code 8 where code 7 is best (-0.51 mV), because its calibration reads sit about 8 mV below a normal read (see the design failures).
+   Reference error against the trim code at tt (trim testbench on the schematic slice with the extracted wiring at a relative tolerance of 1e-4, ``signoff sim signoff/clire.toml trim --corner tt --samples 0``, drawn by ``scripts/plots.py trim``). Each point is a read of row 5 at a forced code. The square is the first read after the write at the searched code and the triangle the read after it, 9.36 and 7.17 mV. The search of row-0 reads lands on code 8 where code 7 is best (-0.48 mV), because its calibration reads sit 7.4 to 9.2 mV below a normal read (see the design failures).
 
 .. figure:: plots/array.png
 
