@@ -64,7 +64,7 @@ The datasheet (`doc/datasheet.rst`) is the reference for integration: pins, timi
 
 Each figure names the run that made it, either `signoff sim` of one bench on `signoff/clire.toml` at the corner given or `signoff run` in `.ci/run`, with the kit's fixed mismatch seeds where samples are named. Macro benches (pattern, retention, read access, power) simulate the extracted array with schematic periphery. The reference and trim benches run a schematic slice of the macro (rows 0, 1 and 5 as cells, the other rows standing in by their idle devices, and every port net carrying the wiring that Magic extracts from the drawn array), and the cell bench the same slice. The block benches (offset, reference generator) are schematics, the lines bench holds the extracted array, and the array's own configuration is judged on its extracted layout. `signoff run` in `.ci/run` runs the same benches at the same corners and seeds.
 
-Every figure below is from the clean-clone `.ci/run` of commit c76f35b (`signoff run signoff/clire.toml` and `signoff/clire_array.toml`), unless a row names another run.
+Every figure below is from the clean-clone `.ci/run` of commit c76f35b (`signoff run signoff/clire.toml` and `signoff/clire_array.toml`), before the search of row-0 reads alone, except the rows that the search changed (reference_error, reference_error_untrimmed, trim_settle, read_access, the flow rows and pattern_mismatch_hot), which are from the clean-clone `.ci/run` of commit 8e53d9b. The datasheet's table is of the run of commit 8e53d9b throughout.
 
 Rows of the specification:
 
@@ -75,17 +75,17 @@ Rows of the specification:
 | retention_margin, 10 us | at least 50 mV | 153.4 mV (1.62 V), 190.5 mV (1.98 V) | ff_hot | extracted array, retention bench | yes |
 | retention_bits | 16 bits | 16 at both supplies | ff_hot | same | yes |
 | retention_margin_20us (stretch) | at least 50 mV | 153.4 mV (1.62 V), 195.0 mV (1.98 V) | ff_hot | same | yes |
-| read_access | at most 6 ns (4 ns stretch) | 5.57 ns (DOUT load, testbenches: 10 fF on each pin) | ss_cold | extracted array, read access bench | yes (stretch no) |
-| reference_error | at most 15 mV in 30 samples | 0.09 to 16.5 mV, 1 sample above 15 mV | tt | schematic slice with the extracted wiring, reference bench | no |
-| reference_error_untrimmed (printed) | none | 5.06 to 10.55 mV | tt | same | |
+| read_access | at most 6 ns (4 ns stretch) | 5.64 ns (DOUT load, testbenches: 10 fF on each pin) | ss_cold | extracted array, read access bench | yes (stretch no) |
+| reference_error | at most 15 mV in 30 samples | 0.35 to 17.2 mV, 4 samples above 15 mV | tt | schematic slice with the extracted wiring, reference bench | no |
+| reference_error_untrimmed (printed) | none | 5.53 to 8.92 mV | tt | same | |
 | latch_offset_sigma (printed) | none | 14.68 mV (12.0 mV without sample 30) | tt | schematic, offset bench with the macro's loads over 30 samples | |
 | trim_settle | at most 64 cycles | 11 cycles | every corner | schematic slice with the extracted wiring, trim bench | yes |
 | trim_code | at most 1 code | 0 (ss_cold), 1 (tt, sf_cold, fs_hot), 2 (ff_hot) | every corner | same | no (ff_hot) |
-| power | at most 0.6 mW | 0.206 mW | tt | extracted array, power bench, control logic in Icarus | yes |
+| power | at most 0.6 mW | 0.206 mW without the control logic, which runs in Icarus there; the flow estimates the logic at 0.814 mW at the typical corner from default activities | tt | extracted array, power bench, control logic in Icarus | yes |
 | model_retention | at most 20% | 6.9% (1.62 V), 2.4% (1.98 V) | ff_hot | model against a schematic hold run with the extracted wiring, model bench | yes |
 | logic_bench | 0 failures | 0 in 65 runs | tt | behavioural model, parameters from block simulations, logic bench | yes |
 | logic_reset | 0 unknown outputs | 0 of 34 output bits | none | control logic alone in Icarus, logic bench | yes |
-| flow_violations, setup and hold slacks | 0, at least 0 ns | 0; setup 3.21 ns (slow), 3.77 ns (fast); hold 0.79 ns (slow), 0.18 ns (fast) | kit corners | flow bench | yes |
+| flow_violations, setup and hold slacks | 0, at least 0 ns | 0; setup 3.12 ns (slow), 3.73 ns (fast); hold 0.14 ns (slow), 0.20 ns (fast) | kit corners | flow bench | yes |
 | array_retention_margin | at least 50 mV | 78.2 mV (1.62 V), 184.9 mV (1.98 V) | ff_hot | extracted layout, array bench (`signoff/clire_array.toml`) | yes |
 
 The project's own rows, which hold the budgets of the design reviews:
@@ -95,6 +95,7 @@ The project's own rows, which hold the budgets of the design reviews:
 | develop_swing_low, develop_swing_high | 250 to 400 mV | 209.9 (fs_hot) and 224.6 (ss_cold) to 418.5 mV (ff_hot) | every corner | extracted array, pattern bench | no |
 | pattern_mismatch, whole macro with the kit's mismatch, seeds 1 and 2 | 512 bits | 512 with either seed | ss_cold | extracted array, pattern bench | yes |
 | pattern_mismatch_one_margin (printed), worst stored 1 against its row's replica midpoint | none | 45.6 and 55.3 mV | ss_cold | same | |
+| pattern_mismatch_hot, whole macro with the kit's mismatch, seeds 1 and 2 | 512 bits | 512 with either seed, searched codes 6 and 10, REF -15.5 to +17.2 mV from the midpoints | fs_hot | extracted array, pattern bench | yes |
 | read_access_bits (0x0001, 0xFFFE among six words) | 96 bits | 96 | ss_cold, ff_hot | extracted array, read access bench | yes |
 | halves_apart, REF_A minus REF_B at isolation | within 2 mV | -0.00 to +0.05 mV | every corner | schematic slice with the extracted wiring, trim bench | yes |
 | trim_step | 6 to 10 mV | 6.35 (fs_hot) to 7.49 mV (tt) | every corner | same | yes |
@@ -141,12 +142,12 @@ The clock is 20 ns. The access and trim inputs have input delays of 5 ns (max) a
 | row | limit | figure | run | met |
 |---|---|---|---|---|
 | flow_violations | 0 | 0 | flow bench in the clean-clone `.ci/run` | yes |
-| flow_setup_slow | at least 0 ns | 3.21 ns | same | yes |
-| flow_hold_slow | at least 0 ns | 0.79 ns | same | yes |
-| flow_setup_fast | at least 0 ns | 3.77 ns | same | yes |
-| flow_hold_fast | at least 0 ns | 0.18 ns | same | yes |
+| flow_setup_slow | at least 0 ns | 3.12 ns | same | yes |
+| flow_hold_slow | at least 0 ns | 0.14 ns | same | yes |
+| flow_setup_fast | at least 0 ns | 3.73 ns | same | yes |
+| flow_hold_fast | at least 0 ns | 0.20 ns | same | yes |
 
-The search's capture of `sense` is its worst setup path at the slow corner, 16 ns of input delay into a register at the next edge. At the typical corner the logic draws 0.365 mW (`power_typ_mw`, OpenSTA's report_power with an activity of 0.1 on every input), which is an estimate from default activities and not a simulation. The run took 144 CPU seconds in the tools.
+The search's capture of `sense` is its worst setup path at the slow corner, 16 ns of input delay into a register at the next edge. At the typical corner the logic draws 0.814 mW (`power_typ_mw`, OpenSTA's report_power with an activity of 0.1 on every input), which is an estimate from default activities and not a simulation. The run took 144 CPU seconds in the tools.
 
 ## Control logic bench
 
@@ -193,7 +194,7 @@ ngspice prints its analysis time and peak size at the end of every run (`rusage`
 
 The pattern, read access and power benches run with device bypass, xtrtol 3 and reltol 2e-3, the retention bench with bypass and xtrtol 3, and the reference bench with bypass at the XSPICE default of xtrtol 1, because its figure sits on the isolation kick. The trim bench runs at xtrtol 1 and a relative tolerance of 1e-4 without bypass, where trapezoidal and Gear integration agree within 0.2 mV on its sweep and calibration reads, and its transient operating point is held to 100 ns (the comparisons behind these settings are in the design failures). The power bench starts at the forced reset code, the search takes two cycles a bit, and a mismatch sample of the offset bench runs the fresh and calibration levels on eight amplifiers.
 
-The whole `.ci/run` on a clean clone of commit c76f35b, with ../shared beside it and an empty HOME, exited 0 after 1 h 4 min of wall time and 431.2 CPU minutes (428.1 user and 3.1 system) on this 8-core machine under the extra load above. The clean-clone run of commit 0eff01b, before the pattern bench's two mismatch samples at ss_cold, took 43 min 6 s and 298.5 CPU minutes. Either misses the plan's 180 CPU minutes, and the pattern and trim benches' runs miss the 12 CPU minutes of a bench run. The pattern bench's two samples add about 30 CPU minutes. A 2-core machine would need more than 150 minutes of CPU on each core, beyond CI's 120 minutes. A macro run holds about 2.05 GB, so a machine with 24 GB must not run more than about nine at once.
+The whole `.ci/run` on a clean clone of commit c76f35b, with ../shared beside it and an empty HOME, exited 0 after 1 h 4 min of wall time and 431.2 CPU minutes (428.1 user and 3.1 system) on this 8-core machine under the extra load above. The clean-clone run of commit 8e53d9b, with the search of row-0 reads and the two mismatch samples at fs_hot, and with only two plot runs of ngspice beside it for about half an hour, exited 0 after 1 h 6 min and 424.7 CPU minutes (421.5 user and 3.2 system). There the pattern bench took 12.1 to 14.8 CPU minutes a run over its eight runs, the trim bench 18.0 to 20.4 a run (97.2 in all) and the 30 reference samples 81.4 in all, so the trim bench's runs now cost more than in the run of commit 0eff01b even without other load, which has not been traced. The clean-clone run of commit 0eff01b, before the pattern bench's mismatch samples, took 43 min 6 s and 298.5 CPU minutes. Either misses the plan's 180 CPU minutes, and the pattern and trim benches' runs miss the 12 CPU minutes of a bench run. The pattern bench's two samples add about 30 CPU minutes. A 2-core machine would need more than 150 minutes of CPU on each core, beyond CI's 120 minutes. A macro run holds about 2.05 GB, so a machine with 24 GB must not run more than about nine at once.
 
 ## Array layout
 
