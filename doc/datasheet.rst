@@ -215,7 +215,7 @@ The table is written by ``scripts/datasheet_table.py`` from the ``spec/values.cs
 
    python3 scripts/datasheet_table.py build/signoff/clire build/signoff/clire_array --run "NAME OF THE RUN"
 
-Every row below comes from the clean-clone ``.ci/run`` of commit 8e53d9b, as its Run column gives. The power row is the macro without its control logic, which runs in Icarus in the power testbench and draws nothing there. The flow estimates the logic at 0.814 mW at the typical corner from default activities, which is not a simulation, and with the macro's 0.206 mW that is above the specification's 0.6 mW (listed in ``signoff/pending``).
+Every row below comes from the clean-clone ``.ci/run`` of commit 8e53d9b, as its Run column gives. The power row is the macro without its control logic, which runs in Icarus in the power testbench and draws nothing there. The logic's power under the power pattern is not simulated. The flow estimates the logic at 0.814 mW at the typical corner from an activity of 0.1 on every input; that is an estimate, not a figure of the power pattern.
 
 .. include:: datasheet_rows.rst
 

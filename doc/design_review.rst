@@ -235,3 +235,8 @@ The landed macro was reviewed with the trim bench's waveforms at tt, on nominal 
      - At fs_hot with mismatch, row-1 votes that followed the cells took the search to code 5, REF 17 to 23 mV low.
      - Decide on row-0 reads alone.
      - pattern_mismatch_hot prints the code and REF. reference_error and trim_code stay open.
+   * - LM3
+     - moderate
+     - The documents took the flow's 0.814 mW estimate of the logic (activity 0.1 on every input) as a miss of the 0.6 mW row.
+     - Call it an estimate.
+     - The logic under the power pattern is not simulated; power_with_logic stays pending.

@@ -147,7 +147,7 @@ The clock is 20 ns. The access and trim inputs have input delays of 5 ns (max) a
 | flow_setup_fast | at least 0 ns | 3.73 ns | same | yes |
 | flow_hold_fast | at least 0 ns | 0.20 ns | same | yes |
 
-The search's capture of `sense` is its worst setup path at the slow corner, 16 ns of input delay into a register at the next edge. At the typical corner the logic draws 0.814 mW (`power_typ_mw`, OpenSTA's report_power with an activity of 0.1 on every input), which is an estimate from default activities and not a simulation. The run took 144 CPU seconds in the tools.
+The search's capture of `sense` is its worst setup path at the slow corner, 16 ns of input delay into a register at the next edge. At the typical corner the flow estimates the logic at 0.814 mW (`power_typ_mw`, OpenSTA's report_power with an activity of 0.1 on every input); that is an estimate from default activities, not a simulation of the power pattern. The run took 144 CPU seconds in the tools.
 
 ## Control logic bench
 
